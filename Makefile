@@ -1,0 +1,62 @@
+# Netlists for simulation: xschem for the analog cells, Yosys for the decoder.
+
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+PYTHON ?= python3
+export PDK_ROOT PDK
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+NETLIST := build/netlist
+
+ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
+ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
+
+.PHONY: all netlist decoder test signoff check clean
+
+all: netlist
+
+netlist: $(ANALOG_NETLISTS) decoder
+
+# xschem writes the top level as a commented subcircuit and joins bus bits with commas, which
+# ngspice misreads in a .subckt line. Both are mended here. undo_type memory keeps parallel runs apart.
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sch xschem/*.sym) | $(NETLIST)
+	mkdir -p $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' -o $(NETLIST) -N $*.raw.spice $<
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e 's/\],/] /g' $(NETLIST)/$*.raw.spice > $@
+	rm -f $(NETLIST)/$*.raw.spice
+
+# DECODER
+# A failed Yosys run can leave a partial JSON behind, so it is removed to force a rerun.
+DECODER := build/decoder
+YOSYS ?= yosys
+LIBERTY := $(KIT)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+STDCELL_SPICE := $(KIT)/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+decoder: $(NETLIST)/code_decoder.spice
+
+$(DECODER)/code_decoder.json: rtl/code_decoder.sv scripts/code_decoder_synth.tcl $(LIBERTY)
+	mkdir -p $(DECODER)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) DECODER_DIR=$(DECODER) \
+	  $(YOSYS) -q -l $(DECODER)/yosys.log -c scripts/code_decoder_synth.tcl || { rm -f $@; exit 1; }
+
+$(NETLIST)/code_decoder.spice: $(DECODER)/code_decoder.json scripts/code_decoder_spice.py $(STDCELL_SPICE) | $(NETLIST)
+	$(PYTHON) scripts/code_decoder_spice.py $< $(STDCELL_SPICE) $@
+
+$(NETLIST):
+	mkdir -p $@
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration is run whole, and any verdict but PASS or OPEN fails.
+signoff: netlist
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: test signoff
+
+clean:
+	rm -rf build

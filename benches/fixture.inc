@@ -1,0 +1,18 @@
+* MIXER INPUT EQUIVALENT
+* 2 pF in series, then 1 kohm and 150 fF to vss; mix is the node behind the 2 pF.
+.subckt mixer_load rf_out mix vss
+XCs rf_out mix cap_cmim w=36.5e-6 l=36.5e-6 m=1
+XRm mix vss vss rppd w=1e-6 l=3.598e-6 m=1 b=0
+XCm mix vss cap_cmim w=10e-6 l=10e-6 m=1
+.ends
+
+* CODE DRIVE
+* Static code from a 1 kohm source; bit k of the code parameter sets pin k.
+.subckt code_drive code2 code1 code0 vss code=7 level=1.2
+Vb2 b2 vss dc {level*floor(code/4)}
+Vb1 b1 vss dc {level*(floor(code/2)-2*floor(code/4))}
+Vb0 b0 vss dc {level*(code-2*floor(code/2))}
+Rb2 b2 code2 1k
+Rb1 b1 code1 1k
+Rb0 b0 code0 1k
+.ends

@@ -1,0 +1,42 @@
+* ducvga stability: LNA two-port, Rollett K and |delta|, 10 MHz to 10 GHz
+.include $ROOT/build/netlist/lna.spice
+
+* REFERENCE AND ITS OTHER USERS
+Vdd vdd 0 {vdd}
+xref ilna iaux ivga ilad vdd 0 cgm_ref
+XMvga ivga ivga vrep 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
+XRvga vrep 0 0 rppd w=1e-6 l=2.515e-6 m=1 b=0
+XMlad ilad ilad 0 0 sg13_lv_nmos w=8u l=2u ng=4 m=1
+
+* LNA WITH THE VGA INPUT AS ITS LOAD
+xlna p1 lna_out ilna iaux vdd 0 lna
+XCvga lna_out 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
+
+* PORTS
+* Port 2 is AC coupled by an ideal bench capacitor, so the termination leaves the bias alone.
+V1 s1 0 dc 0 ac 1
+R1 s1 p1 50
+Cblock lna_out p2 1
+V2 s2 0 dc 0 ac 0
+R2 s2 p2 50
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+ac dec 20 10e6 10e9
+let v1 = v(p1)
+let i1 = (v(s1) - v(p1))/50
+let v2 = v(p2)
+let i2 = (v(s2) - v(p2))/50
+wrdata stab1.dat v1 i1 v2 i2
+alter V1 acmag = 0
+alter V2 acmag = 1
+ac dec 20 10e6 10e9
+let v1 = v(p1)
+let i1 = (v(s1) - v(p1))/50
+let v2 = v(p2)
+let i2 = (v(s2) - v(p2))/50
+wrdata stab2.dat v1 i1 v2 i2
+.endc
+.end

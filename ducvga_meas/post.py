@@ -1,0 +1,150 @@
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import MeasError, noise, pick, sparams, twotone, wrdata
+
+CODES = range(8)
+STABILITY_SPAN = (10e6, 10e9)
+CODE_FREQS = ((900e6, "900"), (1.9e9, "1900"))
+
+
+def environment(name):
+    value = os.environ.get(name, "").strip()
+    if not value:
+        raise MeasError(f"environment variable {name} is not set")
+    return value
+
+
+def data_file(name):
+    return Path(environment("SIGNOFF_DIR")) / name
+
+
+def temperature():
+    value = environment("SIGNOFF_TEMP")
+    try:
+        return float(value)
+    except ValueError:
+        raise MeasError(f"SIGNOFF_TEMP is not a number: '{value}'") from None
+
+
+# BENCHES
+
+def ac(args):
+    freq, vsrc, vin, vlna, vmix = wrdata.load(
+        data_file("ac.dat"), "frequency", ["vsrc", "vin", "vlna", "vmix"], complex_values=True)
+    band = pick.band_mask(freq)
+    s11 = sparams.s11_from_zin(sparams.zin_from_port(vsrc[band], vin[band]))
+    gain = sparams.db20(vmix[band] / vin[band])
+    lna_gain = sparams.db20(vlna[band] / vin[band])
+    return [
+        ("gain_min_db", pick.worst_min(gain)),
+        ("s11_max_db", pick.worst_max(sparams.db20(s11))),
+        ("lna_gain_min_db", pick.worst_min(lna_gain)),
+        ("lna_gain_max_db", pick.worst_max(lna_gain)),
+    ]
+
+
+def noise_figure(args):
+    temp_c = temperature()
+    freq, inoise = wrdata.load(data_file("noise.dat"), "frequency", ["inoise_spectrum"], complex_values=False)
+    band = pick.band_mask(freq)
+    return [("nf_max_db", pick.worst_max(noise.nf_db(inoise[band] ** 2, temp_c)))]
+
+
+def codes(args):
+    gains = {label: [] for _, label in CODE_FREQS}
+    for code in CODES:
+        freq, vin, vmix = wrdata.load(data_file(f"codes_{code}.dat"), "frequency", ["vin", "vmix"], complex_values=True)
+        for target, label in CODE_FREQS:
+            index = pick.nearest_index(freq, target)
+            gains[label].append(float(sparams.db20(vmix[index] / vin[index])))
+
+    steps = np.concatenate([np.diff(gains[label]) for _, label in CODE_FREQS])
+    figures = [(f"range_{label}_db", gains[label][-1] - gains[label][0]) for _, label in CODE_FREQS]
+    figures += [("step_min_db", pick.worst_min(steps)), ("step_max_db", pick.worst_max(steps))]
+    for _, label in CODE_FREQS:
+        figures += [(f"gain_{label}_db_c{code}", gains[label][code]) for code in CODES]
+    return figures
+
+
+def stability(args):
+    names = ["v1", "i1", "v2", "i2"]
+    freq_a, *first = wrdata.load(data_file("stab1.dat"), "frequency", names, complex_values=True)
+    freq_b, *second = wrdata.load(data_file("stab2.dat"), "frequency", names, complex_values=True)
+    if freq_a.shape != freq_b.shape or not np.allclose(freq_a, freq_b, rtol=1e-9, atol=0):
+        raise MeasError("stab1.dat and stab2.dat hold different frequencies")
+    low, high = STABILITY_SPAN
+    if freq_a[0] > low * (1 + 1e-6) or freq_a[-1] < high * (1 - 1e-6):
+        raise MeasError(f"sweep covers {freq_a[0]:g} to {freq_a[-1]:g} Hz, not {low:g} to {high:g} Hz")
+    s = sparams.s_from_z(sparams.z_from_excitations(first, second))
+    k, delta = sparams.rollett(s)
+    return [("k_min", pick.worst_min(k)), ("delta_max", pick.worst_max(delta))]
+
+
+def function(args):
+    time, vin, vmix = wrdata.load(data_file("function.dat"), "time", ["vin", "vmix"], complex_values=False)
+    try:
+        (amp_in,), (amp_mix,) = twotone.tone_amplitudes(time, [vin, vmix], [args.freq], args.window, args.freq)
+    except MeasError as error:
+        raise MeasError(f"function.dat: {error}") from None
+    return [("gain_db", float(sparams.db20(amp_mix / amp_in))), ("in_mv", amp_in * 1e3)]
+
+
+def lna_ip3(args):
+    iip3 = {}
+    for state in ("on", "off"):
+        time, vsrc, vout = wrdata.load(data_file(f"ip3_{state}.dat"), "time", ["vsrc", "vout"], complex_values=False)
+        try:
+            iip3[state] = twotone.two_tone_iip3(time, vsrc, vout, args.f1, args.f2, args.window)
+        except MeasError as error:
+            raise MeasError(f"ip3_{state}.dat: {error}") from None
+    return [("iip3_on_dbm", iip3["on"]), ("iip3_off_dbm", iip3["off"]), ("aux_gain_db", iip3["on"] - iip3["off"])]
+
+
+# COMMAND LINE
+
+def parser():
+    top = argparse.ArgumentParser(prog="python3 -m ducvga_meas.post",
+                                  description="Figures of one ducvga bench from the data in $SIGNOFF_DIR.")
+    benches = top.add_subparsers(dest="bench", required=True)
+    benches.add_parser("ac").set_defaults(run=ac)
+    benches.add_parser("noise").set_defaults(run=noise_figure)
+    benches.add_parser("codes").set_defaults(run=codes)
+    benches.add_parser("stability").set_defaults(run=stability)
+    tone = benches.add_parser("function")
+    tone.add_argument("--freq", type=float, default=900e6)
+    tone.add_argument("--window", type=float, default=20e-9)
+    tone.set_defaults(run=function)
+    two = benches.add_parser("lna_ip3")
+    two.add_argument("--f1", type=float, default=900e6)
+    two.add_argument("--f2", type=float, default=950e6)
+    two.add_argument("--window", type=float, default=40e-9)
+    two.set_defaults(run=lna_ip3)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+
+    # Every figure is computed and checked before the first is printed.
+    try:
+        with np.errstate(all="ignore"):
+            figures = [(name, float(value)) for name, value in args.run(args)]
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasError(f"{name} is {value}")
+    except MeasError as error:
+        print(f"ducvga_meas.post {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
