@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder test signoff check clean
+.PHONY: all netlist decoder typical test signoff check clean
 
 all: netlist
 
@@ -46,6 +46,12 @@ $(NETLIST)/code_decoder.spice: $(DECODER)/code_decoder.json scripts/code_decoder
 
 $(NETLIST):
 	mkdir -p $@
+
+BENCHES := ac noise codes stability startup power function lna_ip3
+
+# Typical-corner figures of every bench, for work on the design
+typical: netlist
+	status=0; for bench in $(BENCHES); do signoff sim signoff/ducvga.toml $$bench --corner tt || status=1; done; exit $$status
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
