@@ -10,6 +10,8 @@ xdut rf_in rf_out code2 code1 code0 vdd 0 ducvga
 xload rf_out mix 0 mixer_load
 xcode code2 code1 code0 0 code_drive code={code} level={vdd}
 
+.include $ROOT/benches/margins.inc
+
 * Each code gets its own operating point; reset keeps the run's mismatch sample.
 .control
 set num_threads=1

@@ -96,6 +96,9 @@ C {lab_pin.sym} 620 -180 0 0 {name=l43 lab=t6}
 C {lab_pin.sym} 580 -150 0 0 {name=l44 lab=ilad}
 C {lab_pin.sym} 620 -120 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 620 -150 0 0 {name=l46 lab=vss}
+T {WIRE LOADS} -600 1150 0 0 0.3 0.3 {}
+T {Not drawn as capacitors: the long nets vcas and vsteer carry 4 pF of decoupling each, against
+an estimated 30 fF of routing (300 um at 0.1 fF/um), and the taps are static.} -600 1190 0 0 0.2 0.2 {}
 T {TAP SWITCHES} -600 250 0 0 0.3 0.3 {}
 T {Transmission gates 1u NMOS and 2u PMOS, local inverters 0.5u and 1u, all 0.13u long.} -600 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 400 0 0 {name=MSN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
