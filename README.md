@@ -76,4 +76,4 @@ make check
 
 ## CI
 
-`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 80 s: about 2 s of pytest, a few seconds of netlisting and 76 s of bench simulation over the four corners and the mismatch samples.
+`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 84 s: about 2 s of pytest, a few seconds of netlisting and 80 s of bench simulation over the four corners and the mismatch samples.
