@@ -16,3 +16,11 @@ Rb2 b2 code2 1k
 Rb1 b1 code1 1k
 Rb0 b0 code0 1k
 .ends
+
+* REFERENCE LOADS
+* Stand-ins for the VGA replica and the ladder input, where a bench runs the LNA without them.
+.subckt reference_loads ivga ilad vss
+XMvga ivga ivga vrep vss sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
+XRvga vrep vss vss rppd w=1e-6 l=2.515e-6 m=1 b=0
+XMlad ilad ilad vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1
+.ends

@@ -1,5 +1,6 @@
 * ducvga lna_ip3: LNA two-tone IIP3 with the aux biased and with its gate grounded
 .include $ROOT/build/netlist/lna.spice
+.include $ROOT/benches/fixture.inc
 
 * Two equal tones at 900 and 950 MHz, -25 dBm available each (35.6 mV of EMF).
 .param tone=35.57m
@@ -7,9 +8,7 @@ Vdd vdd 0 {vdd}
 
 * AUX BIASED
 xrefa ilnaa iauxa ivgaa ilada vdd 0 cgm_ref
-XMvgaa ivgaa ivgaa vrepa 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
-XRvgaa vrepa 0 0 rppd w=1e-6 l=2.515e-6 m=1 b=0
-XMlada ilada ilada 0 0 sg13_lv_nmos w=8u l=2u ng=4 m=1
+xloadsa ivgaa ilada 0 reference_loads
 Vt1a t1a 0 dc 0 sin(0 {tone} 900e6 0 0 0)
 Vt2a srca t1a dc 0 sin(0 {tone} 950e6 0 0 0)
 Rpa srca ina 50
@@ -19,9 +18,7 @@ XCla outa 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
 * AUX GATE GROUNDED
 * The aux bias pin is tied to vss, so the aux gate sits at 0 V through its bias resistor.
 xrefb ilnab iauxb ivgab iladb vdd 0 cgm_ref
-XMvgab ivgab ivgab vrepb 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
-XRvgab vrepb 0 0 rppd w=1e-6 l=2.515e-6 m=1 b=0
-XMladb iladb iladb 0 0 sg13_lv_nmos w=8u l=2u ng=4 m=1
+xloadsb ivgab iladb 0 reference_loads
 XMauxb iauxb iauxb 0 0 sg13_lv_nmos w=50u l=0.13u ng=50 m=1
 Vt1b t1b 0 dc 0 sin(0 {tone} 900e6 0 0 0)
 Vt2b srcb t1b dc 0 sin(0 {tone} 950e6 0 0 0)

@@ -1,12 +1,11 @@
 * ducvga stability: LNA two-port, Rollett K and |delta|, 10 MHz to 10 GHz
 .include $ROOT/build/netlist/lna.spice
+.include $ROOT/benches/fixture.inc
 
 * REFERENCE AND ITS OTHER USERS
 Vdd vdd 0 {vdd}
 xref ilna iaux ivga ilad vdd 0 cgm_ref
-XMvga ivga ivga vrep 0 sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
-XRvga vrep 0 0 rppd w=1e-6 l=2.515e-6 m=1 b=0
-XMlad ilad ilad 0 0 sg13_lv_nmos w=8u l=2u ng=4 m=1
+xloads ivga ilad 0 reference_loads
 
 * LNA WITH THE VGA INPUT AS ITS LOAD
 xlna p1 lna_out ilna iaux vdd 0 lna
