@@ -39,7 +39,7 @@ All figures are from the schematic (lna_core is not drawn yet) and come from one
 
 Under mismatch (16 fixed-seed samples at each corner) the gain range is at least 13.38 dB at 900 MHz and 12.69 dB at 1.9 GHz, and every step lies between 1.25 and 2.80 dB. The decoder's logic bench, reset test and flow rows are not built yet.
 
-The benches also print figures that are no rows. At tt the LNA's own gain is 12.8 to 14.7 dB over both bands, the smallest VDS minus VDSsat of the LNA NMOS, M1 and M2 is 118 mV (M1), and the LNA alone reaches an IIP3 of 0.66 dBm with the aux biased.
+The benches also print figures that are no rows, here from the same run at tt. The ac bench gives the LNA's own gain as 12.8 to 14.7 dB over both bands and the smallest VDS minus VDSsat of the LNA NMOS, M1 and M2 as 118 mV (M1; the codes bench, at its code-7 operating point, gives 116 mV). The lna_ip3 bench gives the LNA alone an IIP3 of 0.66 dBm with the aux biased.
 
 ## Sign-off
 

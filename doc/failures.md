@@ -5,7 +5,7 @@ Each entry is a failure met while building the first cut, with its cause and its
 ## VGA M1 in triode
 - Seen: the first VGA cut (M1 80u, RD 300 ohm, vcas 0.95 V) put M1 at VDS 0.19 V against a VDSsat of 0.21 V.
 - Cause: M1 ran at gm/Id near 9, so its VDSsat and the M2 VGS left no room under a 0.54 V RD drop.
-- Fix: M1 widened to 130u (gm/Id near 11, moderate inversion), RD cut to 250 ohm (0.45 V drop) and vcas taken from a wide-swing replica at 0.98 V. M1 now has 118 mV of margin at tt and 37 mV at ss_cold.
+- Fix: M1 widened to 130u (gm/Id near 11, moderate inversion), RD cut to 250 ohm (0.45 V drop) and vcas taken from a wide-swing replica at 0.98 V. The ac bench gives M1 118 mV of margin at tt and 37 mV at ss_cold.
 
 ## vcas feed out of headroom
 - Seen: a PMOS current source into vcas has only vdd - vcas, about 0.12 V, at 1.08 V.
