@@ -15,6 +15,9 @@ def band_mask(freq, bands=BANDS, min_points=MIN_BAND_POINTS):
         count = int(np.count_nonzero(inside))
         if count < min_points:
             raise MeasError(f"band {low / 1e6:g} to {high / 1e6:g} MHz holds {count} points, at least {min_points} needed")
+        if freq.min() > low * (1 + EDGE_TOLERANCE) or freq.max() < high * (1 - EDGE_TOLERANCE):
+            raise MeasError(f"sweep {freq.min() / 1e6:g} to {freq.max() / 1e6:g} MHz does not reach both edges "
+                            f"of the {low / 1e6:g} to {high / 1e6:g} MHz band")
         mask |= inside
     return mask
 

@@ -11,6 +11,8 @@ from . import MeasError, noise, pick, sparams, twotone, wrdata
 CODES = range(8)
 STABILITY_SPAN = (10e6, 10e9)
 CODE_FREQS = ((900e6, "900"), (1.9e9, "1900"))
+EDGE_FREQS = ((729e6, "729"), (2170e6, "2170"))
+IP3_LEVELS = ("hi", "lo")
 
 
 def environment(name):
@@ -41,12 +43,22 @@ def ac(args):
     s11 = sparams.s11_from_zin(sparams.zin_from_port(vsrc[band], vin[band]))
     gain = sparams.db20(vmix[band] / vin[band])
     lna_gain = sparams.db20(vlna[band] / vin[band])
-    return [
+    figures = [
         ("gain_min_db", pick.worst_min(gain)),
         ("s11_max_db", pick.worst_max(sparams.db20(s11))),
         ("lna_gain_min_db", pick.worst_min(lna_gain)),
         ("lna_gain_max_db", pick.worst_max(lna_gain)),
     ]
+
+    # Band edges: where the droop between the two bands shows
+    edge = {}
+    for target, label in EDGE_FREQS:
+        index = pick.nearest_index(freq, target, tolerance=0.005)
+        edge[label] = float(sparams.db20(vmix[index] / vin[index]))
+        figures += [(f"lna_gain_{label}_db", float(sparams.db20(vlna[index] / vin[index]))),
+                    (f"gain_{label}_db", edge[label])]
+    figures.append(("droop_db", edge["729"] - edge["2170"]))
+    return figures
 
 
 def noise_figure(args):
@@ -96,14 +108,21 @@ def function(args):
 
 
 def lna_ip3(args):
-    iip3 = {}
+    figures = {}
     for state in ("on", "off"):
-        time, vsrc, vout = wrdata.load(data_file(f"ip3_{state}.dat"), "time", ["vsrc", "vout"], complex_values=False)
+        records = []
+        for level in IP3_LEVELS:
+            name = f"ip3_{state}_{level}.dat"
+            time, vsrc, vout = wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False)
+            records.append((time, vsrc, vout))
         try:
-            iip3[state] = twotone.two_tone_iip3(time, vsrc, vout, args.f1, args.f2, args.window)
+            figures[state], _, figures[f"slope_{state}"] = twotone.two_level_iip3(
+                records[0], records[1], args.f1, args.f2, args.window)
         except MeasError as error:
-            raise MeasError(f"ip3_{state}.dat: {error}") from None
-    return [("iip3_on_dbm", iip3["on"]), ("iip3_off_dbm", iip3["off"]), ("aux_gain_db", iip3["on"] - iip3["off"])]
+            raise MeasError(f"ip3_{state}: {error}") from None
+    return [("iip3_on_dbm", figures["on"]), ("iip3_off_dbm", figures["off"]),
+            ("aux_gain_db", figures["on"] - figures["off"]),
+            ("slope_on", figures["slope_on"]), ("slope_off", figures["slope_off"])]
 
 
 # COMMAND LINE

@@ -8,7 +8,10 @@ MIN_STEPS_PER_PERIOD = 32  # coarsest simulator step accepted, per period of the
 MERGE_GAP = 1e-4  # periods of the highest tone
 STENCIL = 8
 IM3_FLOOR = 1e-9
-TONE_MISMATCH = 2.0  # largest ratio of the two source tones
+TONE_MISMATCH = 1.01  # largest ratio of the two source tones
+SLOPE = 3.0  # dB of IM3 per dB of input, in the weakly nonlinear region
+SLOPE_TOLERANCE = 0.15
+MIN_LEVEL_STEP_DB = 5.0
 FLOOR_MARGIN = 10.0  # IM3 over the neighbouring empty bins, 20 dB
 
 
@@ -106,7 +109,8 @@ def iip3_dbm(source, fundamental, im3, floor=0.0, rs=50.0):
     return float(available_power_dbm(source[weak], rs) + ratio_db / 2)
 
 
-def two_tone_iip3(time, vsrc, vout, f1, f2, window, rs=50.0):
+def two_tone_amplitudes(time, vsrc, vout, f1, f2, window):
+    """Source tones, output tones, output IM3 products (lower, upper) and the empty-bin floor."""
     if f1 <= 0 or f2 <= 0 or f1 == f2:
         raise MeasError(f"tones {f1:g} and {f2:g} Hz must be distinct and positive")
     spacing = abs(f2 - f1)
@@ -122,4 +126,32 @@ def two_tone_iip3(time, vsrc, vout, f1, f2, window, rs=50.0):
         raise MeasError(f"lower IM3 product of {f1:g} and {f2:g} Hz falls too close to DC")
     freqs = [f1, f2, low, high, low - bin_width, low + bin_width, high - bin_width, high + bin_width]
     amplitudes = tone_amplitudes(time, [vsrc, vout], freqs, window, spacing)
-    return iip3_dbm(amplitudes[0, :2], amplitudes[1, :2], amplitudes[1, 2:4], np.max(amplitudes[1, 4:]), rs)
+    return amplitudes[0, :2], amplitudes[1, :2], amplitudes[1, 2:4], float(np.max(amplitudes[1, 4:]))
+
+
+def two_tone_iip3(time, vsrc, vout, f1, f2, window, rs=50.0):
+    source, fundamental, im3, floor = two_tone_amplitudes(time, vsrc, vout, f1, f2, window)
+    return iip3_dbm(source, fundamental, im3, floor, rs)
+
+
+def im3_slope(source_high, im3_high, source_low, im3_low):
+    """dB of output IM3 per dB of input between two drive levels, from the weaker tone and the stronger product."""
+    step_db = 20 * np.log10(np.min(source_high) / np.min(source_low))
+    if step_db < MIN_LEVEL_STEP_DB:
+        raise MeasError(f"drive levels {step_db:.2f} dB apart, at least {MIN_LEVEL_STEP_DB:g} dB needed for the slope")
+    return float(20 * np.log10(np.max(im3_high) / np.max(im3_low)) / step_db)
+
+
+def two_level_iip3(high, low, f1, f2, window, rs=50.0):
+    """IIP3 at the higher drive level, checked by the IM3 slope against a record at a lower level.
+
+    high and low are (time, vsrc, vout). Returns (iip3_dbm at the high level, iip3_dbm at the
+    low level, slope). A slope off 3 dB/dB means the high level is past the weakly nonlinear
+    region, or the low level sits on the record's own error, and either way the figure is wrong.
+    """
+    measured = [two_tone_amplitudes(*record, f1, f2, window) for record in (high, low)]
+    iip3 = [iip3_dbm(*figures, rs) for figures in measured]
+    slope = im3_slope(measured[0][0], measured[0][2], measured[1][0], measured[1][2])
+    if abs(slope - SLOPE) > SLOPE_TOLERANCE:
+        raise MeasError(f"IM3 rises {slope:.3f} dB/dB between the two levels, not {SLOPE:g} within {SLOPE_TOLERANCE:g}")
+    return iip3[0], iip3[1], slope

@@ -21,6 +21,15 @@ def test_band_with_too_few_points_fails(freq, band):
         pick.band_mask(np.array(freq))
 
 
+@pytest.mark.parametrize("freq, band", [
+    (np.linspace(700e6, 2.1e9, 281), "1805 to 2170"),
+    (np.linspace(740e6, 2.2e9, 293), "729 to 960"),
+])
+def test_sweep_short_of_a_band_edge_fails(freq, band):
+    with pytest.raises(MeasError, match=f"does not reach both edges of the {band}"):
+        pick.band_mask(freq)
+
+
 @pytest.mark.parametrize("values", [[3.0, 1.0, 2.0, 5.0], [5.0, 2.0, 1.0, 3.0], [1.0, 3.0, 5.0], [5.0, 3.0, 1.0]])
 def test_worst_picks_in_either_order(values):
     assert pick.worst_min(values) == 1.0

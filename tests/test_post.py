@@ -48,12 +48,15 @@ def write_ac(directory, wrdata_file, freq=AC_FREQ, drop=None):
     zin[freq == 1.5e9] = 1000.0
     gain = np.full(freq.shape, 20.0)
     gain[freq == 729e6] = 17.0
+    gain[freq == 2170e6] = 18.5
     gain[freq == 700e6] = 5.0
     lna = np.full(freq.shape, 15.0)
     lna[freq == 960e6] = 14.2
     lna[freq == 1805e6] = 15.8
     lna[freq == 1.2e9] = 20.0
     lna[freq == 2.4e9] = 10.0
+    lna[freq == 729e6] = 15.5
+    lna[freq == 2170e6] = 14.5
     vsrc = np.full(freq.shape, 1.0 + 0j)
     vin = zin / (zin + Z0)
     phase = np.exp(-1j * freq / 1e9)
@@ -71,12 +74,23 @@ def test_ac_figures(signoff_env, wrdata_file, capsys):
         "s11_max_db": 20 * np.log10(150 / 250),
         "lna_gain_min_db": 14.2,
         "lna_gain_max_db": 15.8,
+        "lna_gain_729_db": 15.5,
+        "gain_729_db": 17.0,
+        "lna_gain_2170_db": 14.5,
+        "gain_2170_db": 18.5,
+        "droop_db": -1.5,
     }, abs=1e-4)
 
 
 def test_ac_band_with_two_points_fails(signoff_env, wrdata_file, capsys):
     write_ac(signoff_env, wrdata_file, freq=AC_FREQ[AC_FREQ < 2.0e9])
     failed(["ac"], capsys, "1805 to 2170 MHz holds 2 points")
+
+
+def test_ac_sweep_short_of_the_band_edge_fails(signoff_env, wrdata_file, capsys):
+    freq = np.concatenate([AC_FREQ[AC_FREQ < 2.1e9], [2.1e9]])
+    write_ac(signoff_env, wrdata_file, freq=freq)
+    failed(["ac"], capsys, "does not reach both edges of the 1805 to 2170 MHz band")
 
 
 def test_ac_missing_column_fails(signoff_env, wrdata_file, capsys):
@@ -257,16 +271,21 @@ def test_function_figures(signoff_env, wrdata_file, capsys):
 
 # LNA IIP3
 
-def write_two_tone(path, wrdata_file, a3, amplitude=0.05, a1=5.0):
+def write_two_tone(path, wrdata_file, a3, amplitude=0.0113, a1=5.0, a5=0.0):
     time = jittered_time(50e-9)
     vsrc = amplitude * (np.cos(2 * np.pi * 900e6 * time) + np.cos(2 * np.pi * 950e6 * time + 1.0))
     vin = vsrc / 2
-    wrdata_file(path, "time", time, {"vsrc": vsrc, "vout": 0.3 + a1 * vin + a3 * vin ** 3})
+    wrdata_file(path, "time", time, {"vsrc": vsrc, "vout": 0.3 + a1 * vin + a3 * vin ** 3 + a5 * vin ** 5})
+
+
+def write_lna_ip3(directory, wrdata_file, a3_on, a3_off, a5_off=0.0):
+    for state, a3, a5 in (("on", a3_on, 0.0), ("off", a3_off, a5_off)):
+        write_two_tone(directory / f"ip3_{state}_hi.dat", wrdata_file, a3, amplitude=0.0113, a5=a5)
+        write_two_tone(directory / f"ip3_{state}_lo.dat", wrdata_file, a3, amplitude=0.00357, a5=a5)
 
 
 def test_lna_ip3_figures(signoff_env, wrdata_file, capsys):
-    write_two_tone(signoff_env / "ip3_on.dat", wrdata_file, a3=-0.25)
-    write_two_tone(signoff_env / "ip3_off.dat", wrdata_file, a3=-1.0)
+    write_lna_ip3(signoff_env, wrdata_file, a3_on=-0.25, a3_off=-1.0)
     code, figures, err = run(["lna_ip3"], capsys)
     assert code == 0, err
     # vout sees half the EMF, so the EMF at the intercept is twice sqrt(4/3 |a1/a3|).
@@ -275,12 +294,25 @@ def test_lna_ip3_figures(signoff_env, wrdata_file, capsys):
     assert figures["iip3_on_dbm"] == pytest.approx(expected["on"], abs=0.2)
     assert figures["iip3_off_dbm"] == pytest.approx(expected["off"], abs=0.2)
     assert figures["aux_gain_db"] == pytest.approx(10 * np.log10(4), abs=0.05)
+    assert figures["slope_on"] == pytest.approx(3.0, abs=0.01)
+    assert figures["slope_off"] == pytest.approx(3.0, abs=0.01)
 
 
 def test_lna_ip3_without_distortion_fails(signoff_env, wrdata_file, capsys):
-    write_two_tone(signoff_env / "ip3_on.dat", wrdata_file, a3=-0.25)
-    write_two_tone(signoff_env / "ip3_off.dat", wrdata_file, a3=0.0)
-    failed(["lna_ip3"], capsys, "ip3_off.dat: IM3 product")
+    write_lna_ip3(signoff_env, wrdata_file, a3_on=-0.25, a3_off=0.0)
+    failed(["lna_ip3"], capsys, "ip3_off: IM3 product")
+
+
+def test_lna_ip3_past_the_cubic_region_fails(signoff_env, wrdata_file, capsys):
+    # A fifth-order term that dominates at the high level steepens the IM3 slope.
+    write_lna_ip3(signoff_env, wrdata_file, a3_on=-0.25, a3_off=-1.0, a5_off=-2e4)
+    failed(["lna_ip3"], capsys, "ip3_off: IM3 rises")
+
+
+def test_lna_ip3_missing_level_fails(signoff_env, wrdata_file, capsys):
+    write_lna_ip3(signoff_env, wrdata_file, a3_on=-0.25, a3_off=-1.0)
+    (signoff_env / "ip3_off_lo.dat").unlink()
+    failed(["lna_ip3"], capsys, "ip3_off_lo.dat: cannot read")
 
 
 # COMMAND LINE

@@ -97,6 +97,10 @@ def test_rollett_of_matched_attenuator():
     (0.5, 0.2, 4.0, 0.5, 0.5015625, 0.55),
     # D = 0.18 - 0.15j, K = (1 - 0.09 - 0.36 + 0.0549) / 0.3
     (0.3, 0.05j, 3.0, 0.6, 2.0163333333, np.sqrt(0.0549)),
+    # S21 with phase: D = 0.25 - 0.2j, K = (1 - 0.25 - 0.25 + 0.1025) / 0.4; a dropped phase gives 0.05 and 1.25625
+    (0.5, 0.1, 2.0j, 0.5, 1.50625, np.sqrt(0.1025)),
+    # D = 0.25j * 0.4 - 0.1 * (-1.5 + 1.5j) = 0.15 - 0.05j
+    (0.5j, 0.1, -1.5 + 1.5j, 0.4, (1 - 0.25 - 0.16 + 0.025) / (2 * 0.1 * np.sqrt(4.5)), np.sqrt(0.025)),
 ])
 def test_rollett_of_amplifiers(s11, s12, s21, s22, k, delta):
     s = np.array([[s11, s12], [s21, s22]], dtype=complex)

@@ -109,6 +109,11 @@ def test_unequal_source_tones_fail():
         twotone.iip3_dbm((1.0, 1e-6), (5.0, 5.0), (0.02, 0.02))
     with pytest.raises(MeasError, match="two equal tones"):
         twotone.iip3_dbm((0.4, 1.0), (5.0, 5.0), (0.02, 0.02))
+    with pytest.raises(MeasError, match="two equal tones"):
+        twotone.iip3_dbm((1.0, 1.02), (5.0, 5.0), (0.02, 0.02))
+    with pytest.raises(MeasError, match="two equal tones"):
+        twotone.iip3_dbm((1.02, 1.0), (5.0, 5.0), (0.02, 0.02))
+    assert twotone.iip3_dbm((1.0, 1.005), (5.0, 5.0), (0.02, 0.02)) > 0
 
 
 def test_no_distortion_fails():
@@ -139,3 +144,50 @@ def test_window_off_the_tone_spacing_fails():
     time, vsrc, vout = two_tone_record(10.0, -1.0, 0.05)
     with pytest.raises(MeasError, match="not an integer"):
         twotone.two_tone_iip3(time, vsrc, vout, 900e6, 950e6, 41e-9)
+
+
+def products_record(lower, upper, amplitude=0.05):
+    time = jittered_time(60e-9)
+    vsrc = tone(time, 900e6, amplitude) + tone(time, 950e6, amplitude, 0.4)
+    vout = 10.0 * vsrc + tone(time, 850e6, lower, 0.3) + tone(time, 1000e6, upper, -0.9)
+    return time, vsrc, vout
+
+
+@pytest.mark.parametrize("lower, upper", [(1e-4, 2e-4), (2e-4, 1e-4)])
+def test_larger_im3_product_sets_the_figure(lower, upper):
+    expected = twotone.available_power_dbm(0.05) + 20 * np.log10(0.5 / 2e-4) / 2
+    found = twotone.two_tone_iip3(*products_record(lower, upper), 900e6, 950e6, 40e-9)
+    assert found == pytest.approx(expected, abs=0.01)
+    equal = twotone.two_tone_iip3(*products_record(1e-4, 1e-4), 900e6, 950e6, 40e-9)
+    assert equal - found == pytest.approx(10 * np.log10(2), abs=0.01)
+
+
+def two_levels(a3, a5=0.0, high=0.0113, low=0.00357):
+    records = []
+    for amplitude in (high, low):
+        time, vsrc, vout = two_tone_record(10.0, a3, amplitude)
+        records.append((time, vsrc, vout + a5 * vsrc ** 5))
+    return records
+
+
+def test_slope_of_a_cubic_is_three():
+    high, low = two_levels(-1.0)
+    at_high, at_low, slope = twotone.two_level_iip3(high, low, 900e6, 950e6, 40e-9)
+    assert slope == pytest.approx(3.0, abs=0.01)
+    assert at_high == pytest.approx(iip3_analytic_dbm(10.0, -1.0), abs=0.2)
+    assert at_low == pytest.approx(at_high, abs=0.05)
+
+
+@pytest.mark.parametrize("a5", [-3e4, 3e4])
+def test_steep_im3_slope_fails(a5):
+    # The fifth-order term is 0.75 of the cubic's IM3 at the high level and 0.08 at the low one.
+    with pytest.raises(MeasError, match="IM3 rises"):
+        twotone.two_level_iip3(*two_levels(-1.0, a5), 900e6, 950e6, 40e-9)
+
+
+def test_levels_given_in_either_order_or_too_close_fail():
+    high, low = two_levels(-1.0)
+    with pytest.raises(MeasError, match="levels"):
+        twotone.two_level_iip3(low, high, 900e6, 950e6, 40e-9)
+    with pytest.raises(MeasError, match="levels"):
+        twotone.two_level_iip3(*two_levels(-1.0, high=0.0113, low=0.008), 900e6, 950e6, 40e-9)

@@ -54,6 +54,7 @@ def test_writer_round_trip(tmp_path, wrdata_file):
     (" frequency vin vin\n", "no data rows"),
     (" frequency vin vin\n 1.0 2.0 3.0\n 2.0 x.5 3.0\n", "'x.5' is not a number"),
     (" frequency vin vin\n 1.0 2.0 3.0\n 2.0 3.0\n", "line 3 has 2 values"),
+    (" frequency vin vin\n 1.0 2.0 3.0\n 2.0 3.0 4.0 5.0\n", "line 3 has 4 values, the header names 3"),
     (" frequency vin vin\n 1.0 nan 3.0\n", "not finite"),
     (" frequency vin vin\n 2.0 2.0 3.0\n 1.0 2.0 3.0\n", "does not increase"),
 ])
