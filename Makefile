@@ -12,9 +12,9 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder typical test signoff check clean
+.PHONY: all netlist decoder layout layout-rules typical test signoff check clean
 
-all: netlist
+all: netlist layout
 
 netlist: $(ANALOG_NETLISTS) decoder
 
@@ -47,6 +47,23 @@ $(NETLIST)/code_decoder.spice: $(DECODER)/code_decoder.json scripts/code_decoder
 $(NETLIST):
 	mkdir -p $@
 
+# LAYOUT
+# Magic draws lna_core from its script, and the GDS gets the EXTBlock that Magic leaves off rppd.
+GDS := build/gds
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(GDS)/lna_core.gds
+
+$(GDS)/lna_core.gds: layout/lna_core.tcl scripts/gds_extblock.py
+	mkdir -p $(GDS)
+	rm -f $@
+	cd $(GDS) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/lna_core.tcl > lna_core.magic.log 2>&1
+	test -s $@ || { echo "magic wrote no $@ (see $(GDS)/lna_core.magic.log)" >&2; exit 1; }
+	$(PYTHON) scripts/gds_extblock.py $@
+
+layout-rules: $(GDS)/lna_core.gds
+	$(PYTHON) scripts/layout_rules.py $<
+
 BENCHES := ac noise codes stability startup power function lna_ip3
 
 # Typical-corner figures of every bench, for work on the design
@@ -59,10 +76,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, and any verdict but PASS or OPEN fails.
-signoff: netlist
+signoff: netlist layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-check: test signoff
+check: test layout-rules signoff
 
 clean:
 	rm -rf build
