@@ -6,10 +6,9 @@ S {}
 E {}
 T {LNA} -400 -400 0 0 0.4 0.4 {}
 T {The PMOS biases itself through RF, so out sits one VSG below vdd. The NMOS gate is
-AC coupled and biased from a 72:1 replica fed by the reference, so the branch current
-follows the reference. The aux gate is biased from a 5:1 replica in weak inversion.
-Two series RC dampers hold Rollett K above 1 up to 10 GHz, where the Cgd of the pair
-dominates the reverse transfer. In band they load g and out only lightly.} -400 -360 0 0 0.2 0.2 {}
+AC coupled and biased from a replica fed by the reference, so the branch current
+follows ilna: 50 uA at tt sets 4.2 mA. The aux gate is biased from a 10:1 replica in weak
+inversion. Stability comes from RISO inside the core, so no node carries a damper.} -400 -360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -400 500 0 0 0.3 0.3 {}
 T {Estimated, kit MIM standing in for wire and plate capacitance to the substrate. Bottom
 plates to the substrate at about 8 aF/um2 (Metal5 over field): Cin 16000 um2 gives 0.13 pF
@@ -45,16 +44,16 @@ C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rba w=0.5e-6 l=38.6e-6 model=rppd body
 T {20 kohm aux gate bias} -80 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 170 0 0 {name=l15 lab=iaux}
 C {lab_pin.sym} -100 230 0 0 {name=l16 lab=ga}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {main NMOS replica, one 1u finger
-of the 72: 50 uA sets 3.6 mA} -260 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {main NMOS replica, 1:80 of MN: 50 uA
+sets 4.2 mA with MN's drain at 0.57 V} -260 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 320 0 0 {name=l17 lab=ilna}
 C {lab_pin.sym} -320 350 0 0 {name=l18 lab=ilna}
 C {lab_pin.sym} -280 380 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} -280 350 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MAR l=0.13u w=50u ng=50 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {aux replica, 5x the aux: 10 uA
-sets about 2.7 uA in weak inversion} 40 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 350 0 0 {name=MAR l=0.13u w=120u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {aux replica, 10x the aux in 3u fingers:
+20 uA sets about 3 uA in weak inversion} 40 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 320 0 0 {name=l21 lab=iaux}
 C {lab_pin.sym} -20 350 0 0 {name=l22 lab=iaux}
 C {lab_pin.sym} 20 380 0 0 {name=l23 lab=vss}
@@ -66,14 +65,13 @@ C {lab_pin.sym} 300 380 0 0 {name=l26 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 450 350 0 0 {name=Cda model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 320 0 0 {name=l27 lab=iaux}
 C {lab_pin.sym} 450 380 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/rppd.sym} 300 -50 0 0 {name=RL w=2e-6 l=2.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {400 ohm drawn load: sets the LNA gain
-with the devices' ro in parallel} 320 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 -50 0 0 {name=RL w=2e-6 l=9.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.3 kohm drawn load: trims the LNA gain
+at 900 MHz under 18 dB at the cold corners} 320 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -80 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 300 -20 0 0 {name=l30 lab=nrl}
 C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Crl model=cap_cmim w=82e-6 l=82e-6 m=1 spiceprefix=X}
-T {10 pF AC ground for RL:
-22 ohm at 729 MHz} 320 70 0 0 0.2 0.2 {}
+T {10 pF AC ground for RL} 320 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 70 0 0 {name=l31 lab=nrl}
 C {lab_pin.sym} 300 130 0 0 {name=l32 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
@@ -100,24 +98,6 @@ C {sg13g2_pr/cap_cmim.sym} 550 650 0 0 {name=Cwrl model=cap_cmim w=5.8e-6 l=5.8e
 T {50 fF} 570 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} 550 620 0 0 {name=l43 lab=nrl}
 C {lab_pin.sym} 550 680 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 -200 0 0 {name=Rdg w=8e-6 l=2.810e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {100 ohm + 0.2 pF damper at g: lossy
-above 5 GHz, costs about 0.4 dB of NF} 620 -230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -230 0 0 {name=l45 lab=g}
-C {lab_pin.sym} 600 -170 0 0 {name=l46 lab=dg}
-C {sg13g2_pr/cap_cmim.sym} 600 -50 0 0 {name=Cdg model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
-T {0.2 pF} 620 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 600 -80 0 0 {name=l47 lab=dg}
-C {lab_pin.sym} 600 -20 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 800 -200 0 0 {name=Rdo w=2e-6 l=1.273e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {200 ohm + 0.1 pF damper at out:
-costs about 1 dB of LNA gain at 2 GHz} 820 -230 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 -230 0 0 {name=l49 lab=out}
-C {lab_pin.sym} 800 -170 0 0 {name=l50 lab=do}
-C {sg13g2_pr/cap_cmim.sym} 800 -50 0 0 {name=Cdo model=cap_cmim w=8.2e-6 l=8.2e-6 m=1 spiceprefix=X}
-T {0.1 pF} 820 -80 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 -80 0 0 {name=l51 lab=do}
-C {lab_pin.sym} 800 -20 0 0 {name=l52 lab=vss}
 C {iopin.sym} -400 800 0 0 {name=p1 lab=rf_in}
 C {iopin.sym} -400 820 0 0 {name=p2 lab=out}
 C {iopin.sym} -400 840 0 0 {name=p3 lab=ilna}
