@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder typical test signoff check clean
+.PHONY: all netlist decoder typical test signoff check clean noise-budget aux-sweep
 
 all: netlist
 
@@ -52,6 +52,14 @@ BENCHES := ac noise codes stability startup power function lna_ip3
 # Typical-corner figures of every bench, for work on the design
 typical: netlist
 	status=0; for bench in $(BENCHES); do signoff sim signoff/ducvga.toml $$bench --corner tt || status=1; done; exit $$status
+
+# RECORDS
+# Sweeps too long or too detailed for CI, whose outputs are kept under doc/.
+noise-budget: netlist
+	$(PYTHON) scripts/noise_budget.py --corner ss_hot --freq 2.17e9 --out doc/noise_budget.md
+
+aux-sweep: netlist
+	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --plot doc/aux_sweep.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
