@@ -44,9 +44,9 @@ C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rba w=0.5e-6 l=38.6e-6 model=rppd body
 T {20 kohm aux gate bias} -80 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 170 0 0 {name=l15 lab=iaux}
 C {lab_pin.sym} -100 230 0 0 {name=l16 lab=ga}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=2.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=2.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {main NMOS replica, 1:80 of MN: 50 uA
-sets 4.2 mA with MN's drain at 0.57 V} -260 360 0 0 0.2 0.2 {}
+sets 4.2 mA at MN's drain voltage} -260 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 320 0 0 {name=l17 lab=ilna}
 C {lab_pin.sym} -320 350 0 0 {name=l18 lab=ilna}
 C {lab_pin.sym} -280 380 0 0 {name=l19 lab=vss}

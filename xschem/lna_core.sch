@@ -10,9 +10,9 @@ isolates that node from out outside the feedback loop: it raises the output port
 holds Rollett K above 1 without a shunt damper loading the band. The auxiliary NMOS shares drain and
 source with the main NMOS and runs in weak inversion from its own gate bias. It is kept small because
 its gate g3 is not what sets this LNA's IIP3.} -200 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP l=0.13u w=240u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {240u/0.13u in 3u fingers: 4.2 mA at
-|VGS| - |VT| of 0.22 V at tt, gm 34 mS} 40 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP l=0.13u w=200u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {200u/0.13u in 2.5u fingers: 4.2 mA at
+|VGS| - |VT| of 0.24 V at tt; wider costs S11} 40 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=g}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=drain}

@@ -2,22 +2,22 @@
 # LNA noise budget
 
 The noise bench's circuit at ss_hot and 2.17 GHz, code 7, schematic, from ngspice's own per-device noise output (one `.noise` point).
-The noise figure there is 4.13 dB. A device's term in F - 1 is its share of the output noise times Sin/(4kT0Rs) = 2.826, and the source's own term is the rest of F.
+The noise figure there is 4.16 dB. A device's term in F - 1 is its share of the output noise times Sin/(4kT0Rs) = 2.842, and the source's own term is the rest of F.
 
 | Device or group | Share of output noise | Term in F - 1 |
 |---|---|---|
-| RF | 11.06 % | 0.312 |
-| RISO | 2.37 % | 0.067 |
-| LNA NMOS (MN) | 10.57 % | 0.299 |
-| LNA PMOS (MP) | 15.06 % | 0.426 |
+| RF | 11.23 % | 0.319 |
+| RISO | 2.32 % | 0.066 |
+| LNA NMOS (MN) | 11.14 % | 0.317 |
+| LNA PMOS (MP) | 14.89 % | 0.423 |
 | Aux NMOS (MA) | 0.01 % | 0.000 |
-| LNA load RL | 0.54 % | 0.015 |
+| LNA load RL | 0.55 % | 0.016 |
 | LNA bias resistors and replicas | 0.26 % | 0.007 |
-| VGA | 15.13 % | 0.427 |
-| Mixer load | 1.22 % | 0.034 |
+| VGA | 14.85 % | 0.422 |
+| Mixer load | 1.20 % | 0.034 |
 | Reference | 0.00 % | 0.000 |
 | Ladder and decoder | 0.01 % | 0.000 |
-| Source (50 ohm port) | 43.70 % | - |
+| Source (50 ohm port) | 43.46 % | - |
 | Capacitor series resistance | 0.08 % | 0.002 |
 | Other | 0.00 % | 0.000 |
 
@@ -27,11 +27,11 @@ The listed devices hold 100.0 % of the total output noise.
 
 | Device | Share of output noise |
 |---|---|
-| xdut.xlna.xcore.xmp | 15.1 % |
-| xdut.xlna.xcore.xrf | 11.1 % |
-| xdut.xlna.xcore.xmn | 10.6 % |
-| xdut.xvga.xm1 | 5.8 % |
-| xdut.xvga.xrd | 4.4 % |
-| xdut.xvga.xrs1 | 3.5 % |
-| xdut.xlna.xcore.xriso | 2.4 % |
+| xdut.xlna.xcore.xmp | 14.9 % |
+| xdut.xlna.xcore.xrf | 11.2 % |
+| xdut.xlna.xcore.xmn | 11.1 % |
+| xdut.xvga.xm1 | 5.7 % |
+| xdut.xvga.xrd | 4.3 % |
+| xdut.xvga.xrs1 | 3.4 % |
+| xdut.xlna.xcore.xriso | 2.3 % |
 | xdut.xvga.xm2 | 1.4 % |
