@@ -89,7 +89,7 @@ write devices.raw all
     covered = sum(devices.values()) / total
 
     order = [label for label, _ in GROUPS[1:]] + [GROUPS[0][0], "Other"]
-    rows = [(label, groups[label]) for label in order if groups.get(label, 0.0) > 0]
+    rows = [(label, groups[label]) for label in order if groups.get(label, 0.0) >= 5e-5 * total]
     top = sorted(((power, path) for path, power in devices.items() if group_of(path) != "Source (50 ohm port)"),
                  reverse=True)[:8]
 

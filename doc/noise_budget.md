@@ -15,11 +15,9 @@ The noise figure there is 4.16 dB. A device's term in F - 1 is its share of the 
 | LNA bias resistors and replicas | 0.26 % | 0.007 |
 | VGA | 14.85 % | 0.422 |
 | Mixer load | 1.20 % | 0.034 |
-| Reference | 0.00 % | 0.000 |
 | Ladder and decoder | 0.01 % | 0.000 |
 | Source (50 ohm port) | 43.46 % | - |
 | Capacitor series resistance | 0.08 % | 0.002 |
-| Other | 0.00 % | 0.000 |
 
 The listed devices hold 100.0 % of the total output noise.
 
