@@ -1,15 +1,15 @@
 # SIZES (must equal xschem/lna_core.sch)
 set ln 0.13
-set wn 5.0 ;# main NMOS and aux finger width
-set n_main 24
-set n_aux 2
+set wn 3.0 ;# main NMOS and aux finger width
+set n_main 56
+set n_aux 4
 set lp 0.13
-set wp 5.0
-set n_p 36
+set wp 2.5
+set n_p 80
 set rf_w 2.0
 set rf_l 2.8
-set riso_w 10.0
-set riso_l 0.9
+set riso_w 8.0
+set riso_l 0.5
 
 # GENERATOR GEOMETRY
 # Offsets of the kit's Magic generators, measured on their output: source and drain strips sit at a
