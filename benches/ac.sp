@@ -21,18 +21,5 @@ let vlna = v(xdut.lna_out)
 let vmix = v(mix)
 wrdata ac.dat vsrc vin vlna vmix
 
-* LNA AT THE BAND EDGES
-* Each single-point run makes a new plot, so the 729 MHz gain is carried over in a variable.
-ac lin 1 729e6 729e6
-let lna_gain_729_db = db(v(xdut.lna_out)/v(rf_in))
-set lna_gain_729 = "$&lna_gain_729_db"
-ac lin 1 2170e6 2170e6
-let lna_gain_2170_db = db(v(xdut.lna_out)/v(rf_in))
-let lna_droop_db = $lna_gain_729 - lna_gain_2170_db
-let lna_branch_ma = 1000*(@n.xdut.xlna.xcore.xmn.nsg13_lv_nmos[ids] + @n.xdut.xlna.xcore.xma.nsg13_lv_nmos[ids])
-echo "lna_gain_729_db = $lna_gain_729"
-echo "lna_gain_2170_db = $&lna_gain_2170_db"
-echo "lna_droop_db = $&lna_droop_db"
-echo "lna_branch_ma = $&lna_branch_ma"
 .endc
 .end

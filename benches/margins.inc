@@ -3,7 +3,9 @@
 .control
 set num_threads=1
 op
-let margin_lna_n_mv = 1000*(@n.xdut.xlna.xcore.xmn.nsg13_lv_nmos[vds] - @n.xdut.xlna.xcore.xmn.nsg13_lv_nmos[vdss])
+* The extracted core renumbers its devices, so the LNA NMOS margin is its drain node against the
+* VDSsat of its bias replica, which has the same gate voltage, length and current density.
+let margin_lna_n_mv = 1000*(v(xdut.xlna.xcore.drain) - @n.xdut.xlna.xmnr.nsg13_lv_nmos[vdss])
 let margin_m1_mv = 1000*(@n.xdut.xvga.xm1.nsg13_lv_nmos[vds] - @n.xdut.xvga.xm1.nsg13_lv_nmos[vdss])
 let margin_m2_mv = 1000*(@n.xdut.xvga.xm2.nsg13_lv_nmos[vds] - @n.xdut.xvga.xm2.nsg13_lv_nmos[vdss])
 let margin_vga_mv = (margin_m1_mv + margin_m2_mv - abs(margin_m1_mv - margin_m2_mv))/2

@@ -1,5 +1,7 @@
 * ducvga stability: LNA two-port, Rollett K and |delta|, 10 MHz to 10 GHz
 .include $ROOT/build/netlist/lna.spice
+* The reference is listed in the chain's configuration only, so this deck brings its own netlist.
+.include $ROOT/build/netlist/cgm_ref.spice
 .include $ROOT/benches/fixture.inc
 
 * REFERENCE AND ITS OTHER USERS
