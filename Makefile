@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules typical test signoff check clean noise-budget aux-sweep crossings
+.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings
 
 all: netlist layout
 
@@ -63,6 +63,10 @@ $(GDS)/lna_core.gds: layout/lna_core.tcl scripts/gds_extblock.py
 
 layout-rules: $(GDS)/lna_core.gds
 	$(PYTHON) scripts/layout_rules.py $<
+
+# Layout picture for the documents, committed with its generator
+layout-png: $(GDS)/lna_core.gds
+	$(PYTHON) scripts/layout_png.py $< doc/lna_core_layout.png --kit $(KIT) --width 1200 --height 320
 
 BENCHES := ac noise codes stability startup power function lna_ip3
 
