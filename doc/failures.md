@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first cut, with its cause and its fix. Figures are from the schematic at the typical corner unless a corner is named.
+Each entry is a failure met while building and closing the design, with its cause and its fix. Figures are from the schematic at the typical corner unless a corner is named.
 
 ## VGA M1 in triode
 - Seen: the first VGA cut (M1 80u, RD 300 ohm, vcas 0.95 V) put M1 at VDS 0.19 V against a VDSsat of 0.21 V.
@@ -23,15 +23,27 @@ Each entry is a failure met while building the first cut, with its cause and its
 - Fix: the ladder mirrors were made 8u/2u and 4u/2u. The worst sample is now 2.80 dB at ff_cold.
 
 ## LNA conditionally stable above 4 GHz
-- Seen: Rollett K fell to 0.67 at 10 GHz.
+- Seen: Rollett K fell to 0.67 at 10 GHz on the first cut.
 - Cause: above a few GHz the gate-drain capacitance of the 250 um of inverter gate dominates the reverse transfer, and the 400 ohm feedback no longer damps it.
-- Fix: series RC dampers, 100 ohm with 0.2 pF at g and 200 ohm with 0.1 pF at lna_out. K is now 1.06 or more at every corner. The cost is about 0.4 dB of NF and 0.9 dB of chain gain at tt, which is why the nf row is still open.
+- First fix: series RC dampers, 100 ohm with 0.2 pF at g and 200 ohm with 0.1 pF at lna_out. K was 1.06 or more at every corner, but the dampers cost about 0.4 dB of NF and 0.9 dB of chain gain at tt, and NF missed at ss_hot (5.44 dB).
+- Fix: the dampers are gone. RISO, a 25 ohm rppd between the node where the drains and RF meet (drain) and the core's out, outside the feedback loop, raises the output port's resistance without touching z12 z21. With the resized core, K is 1.235 or more at every corner on the schematic (stability bench) and 1.39 or more with lna_core extracted.
+
+## LNA resized for NF, gain and S11 together
+Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LNA currents on the planned law (scratch decks):
+- The probe's point (NMOS 120u, PMOS 180u, RISO 25 ohm, no RL, 4.2 mA): NF 4.27 dB and K 1.18 or more, but the LNA gain at 900 MHz was 18.3 to 18.8 dB, over the 18 dB ceiling, and the NMOS overdrive 0.21 V. Nothing designed loads lna_out, and the NMOS is narrow.
+- RF cut to about 350 ohm to lower the gain: NF 4.55 dB for 0.5 dB less gain. Rejected.
+- Pair widened to 160u and 240u with no RL: NF 4.15 dB and NMOS overdrive 0.171 V, but 18.85 dB of gain.
+- The wider pair with RL of 1 kohm and 1.5 kohm: NF 4.30 and 4.25 dB, gain at most 17.8 and 18.1 dB.
+- NMOS 168u, PMOS 240u and RL 1.3 kohm: NF 4.19 dB and K 1.23, but S11 -9.6 dB at 2.17 GHz.
+- PMOS 400u for a 0.166 V PMOS overdrive: S11 -7.65 dB, 1.2 pF at g, NF 4.22 dB. Rejected.
+- Kept: NMOS 168u (56 fingers of 3u), PMOS 200u (80 of 2.5u), aux 12u (4 of 3u beside the NMOS), RF 400 ohm, RISO 25 ohm, RL 1.3 kohm to a 10 pF AC ground. NF 4.21 dB at ss_hot, K 1.235 or more, S11 -10.21 dB or better.
+- Still open: the PMOS overdrive is 0.24 V at tt against the 0.17 V that the plan asks of the pair. Reaching it needs about 400u of PMOS, which breaks the 1 pF budget at g and takes S11 within 0.65 dB of its limit. The headroom that the overdrive rule protects is met, with 155 mV or more of NMOS margin at every corner.
 
 ## Auxiliary transistor does not raise the LNA IIP3
-- Seen: the aux moves the LNA IIP3 by 0.004 dB at tt (0.66 dBm with it, 0.66 dBm with its gate grounded).
-- Cause: a DC derivative run of the inverter shows that its gate-driven third derivative (0.021 A/V3) is small because the NMOS and PMOS terms partly cancel. The output-voltage term (0.0065 A/V3, times the cube of the 5.5x output swing) is about 50 times larger, and the cross terms and the 900 MHz capacitance add more (the IIP3 is 2.2 dBm at 90 MHz).
-- Attempts: 10u at 2.7 uA (+0.004 dB); 10u to 100u at up to 300 uA (no gain, down to -0.15 dB); 300u at 60 uA in deep weak inversion (+0.016 dB for the aux itself, while its capacitance took S11 to -7.4 dB, NF to 5.0 dB and K to 0.82).
-- Fix: none. The 10u aux was kept and the aux_ip3 stretch row stays unmet.
+- Seen: the aux moves the LNA IIP3 by 0.004 dB at tt on the first cut, and by -0.022 dB at most over a sweep of its gate bias from off to 0.45 V (36 uA) on the resized core (`make aux-sweep`, doc/aux_sweep.md, -35 dBm per tone).
+- Cause: the NMOS and PMOS gate g3 terms add, and it is their g2 that cancels. At about 5.5x voltage gain the pair's output-voltage and cross terms are about 160 times its gate term, and the aux's own drain swing cancels about 90 % of its own gate g3. With the output held at AC ground the same aux does cancel the gate term (+5.8 dB), so the technique works on the term that it addresses, and that term does not set this LNA's IIP3.
+- Attempts on the first cut: 10u at 2.7 uA (+0.004 dB); 10u to 100u at up to 300 uA (no gain, down to -0.15 dB); 300u at 60 uA in deep weak inversion (+0.016 dB for the aux itself, while its capacitance took S11 to -7.4 dB, NF to 5.0 dB and K to 0.82).
+- Fix: none. The aux is kept small (12u at a few uA) so that it costs no gain, NF or S11, and the aux_ip3 stretch row stays unmet.
 
 ## Reference not PTAT in its first cut
 - Seen: the core current moved 1.59 times from -40 C to 85 C.
@@ -45,3 +57,10 @@ Each entry is a failure met while building the first cut, with its cause and its
 - The kit's MOS model tests ng in an .if, so ng must be a literal number, never an expression.
 - A deck's own `.param vdd` stands beside the one that signoff adds, so the benches define none.
 - rppd makes its thermal noise in .noise: one 994 ohm rppd gave 4.06 nV/sqrt(Hz) at 27 C against 4.06 nV/sqrt(Hz) for 4kTR.
+
+## Layout of lna_core
+- Gate contacts on one side only (topc 0 or botc 0) put the generator's guard-ring pSD too close to the gates: pSD.i (36) and pSD.j (26) in the kit's DRC. Fix: both gate rows on every device.
+- Separate gate contacts per finger (conn_gates 0) leave the Metal1 pads of neighbouring fingers 0.08 um apart (M1.b). Fix: the NMOS row is generated with its gates tied, and the poly, Metal1 and Metal2 of both gate rows are cut above the strip between the last aux finger and the first main one.
+- The first cut of those rows reached into the strip and the guard ring above it (M1.a, M2.a) and left 0.18 um of Metal2 (M2.b). Fix: poly and Metal1 are cut 0.18 um wide within the gate row only, Metal2 0.22 um.
+- Magic wrote rppd without EXTBlock, so lvs saw no resistor. Fix: scripts/gds_extblock.py adds EXTBlock over each resistor's poly and body, 0.18 um beyond them, after Magic writes the GDS.
+- Hand ngspice runs need the kit's .spiceinit in the run folder, or the rppd model is not found.
