@@ -13,7 +13,9 @@ T {WIRE LOADS} -400 500 0 0 0.3 0.3 {}
 T {Estimated, kit MIM standing in for wire and plate capacitance to the substrate. Bottom
 plates to the substrate at about 8 aF/um2 (Metal5 over field): Cin 16000 um2 gives 0.13 pF
 on rf_in, Cn and Ca 2700 um2 give 20 fF each on gn and ga, Crl 6700 um2 gives 50 fF on nrl.
-Routing at about 0.1 fF/um: 300 um to the pad on rf_in, 100 um on g, 150 um on out.} -400 540 0 0 0.2 0.2 {}
+Routing at about 0.1 fF/um: 300 um to the pad on rf_in, 100 um on g, 150 um on out.
+Each is a route or plate outside lna_core, between the core and the capacitors, RL and the pad, so the
+core's extraction, which covers only its own wiring, leaves all of them in place.} -400 540 0 0 0.2 0.2 {}
 C {lna_core.sym} 0 0 0 0 {name=xcore}
 C {lab_pin.sym} -60 -40 0 0 {name=l1 lab=g}
 C {lab_pin.sym} -60 -20 0 0 {name=l2 lab=gn}
