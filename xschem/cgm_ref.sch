@@ -4,120 +4,178 @@ K {}
 V {}
 S {}
 E {}
-T {CONSTANT-GM REFERENCE} -300 -760 0 0 0.4 0.4 {}
-T {Beta multiplier with its NMOS pair in weak inversion. M2 is K = 8 times M1 and R1 takes the
-difference of their gate-source voltages, so I R1 is close to n UT ln K (76 mV at typical, n about 1.4)
-and the branch current of 25 uA is proportional to absolute temperature (x0.78 at -40 C, x1.2 at 85 C).
-Every I R product downstream is then n UT times a resistor ratio.} -300 -720 0 0 0.2 0.2 {}
-T {No cap_cmim on pg. The mirror gates already load pg with about 7.8 pF, mostly to vdd. A 2.4 pF
-cap_cmim from pg to vdd left the low-frequency supply rejection unchanged, gained 1.6 dB at 10 MHz
-and lost 5 dB at 1 GHz, and the 50 mV supply-step response settles without ringing either way.} -300 -640 0 0 0.2 0.2 {}
-T {Wire loads: pg runs about 400 um along the PMOS row (about 40 fF of Metal2 at 0.1 fF/um) and nb
-about 250 um along the NMOS pair (about 25 fF), both under 1 % of the gate load already on them,
-so no capacitor stands for them. The four outputs leave the cell and their wires belong to the parent.} -300 -570 0 0 0.2 0.2 {}
+T {REFERENCE} -700 -1060 0 0 0.4 0.4 {}
+T {Two currents are made and summed at each output. The core is a beta multiplier whose NMOS pair runs
+in weak inversion with K = 8, so its branch current is close to n UT ln 8 over R1: 20 uA at typical,
+rising with temperature. The loop current is the gate-source voltage of M13, a weak-inversion NMOS fed
+by a copy of the core current, held across R2 by the M13-M14 loop: 19 uA at typical, falling with
+temperature and rising for slow MOS. Both are voltages over rppd, so an output times any rppd follows
+only its own voltage law and not the rppd corner. Every output is one PMOS mirror from pg and one from
+pc with a common drain, and the ratio of their finger counts sets its law (unit finger 4u/4u).} -700 -1020 0 0 0.2 0.2 {}
+T {ivga: 33 core and 37 loop fingers. The temperature slopes of the two voltages cancel, and the loop's
+VTH dependence is partly offset by the core's opposite process trend, so ivga times RD stays within 4 %
+of the I RD law the VGA needs: 1.19, 0.94, 1.04 and 1.06 of typical at ss_hot, ss_cold, ff_cold and ff_hot.
+ilad: 20 core and 10 loop fingers. About two thirds PTAT, so the drop on any rppd follows
+0.6 + 0.4 T/300 K within 2 % at the five corners, which is what the steering taps need.
+ilna: 28 core and 41 loop fingers. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
+and holds both hot corners under 1.2 for the NMOS headroom. A linear mix of the two voltages cannot also
+hold ff_cold under 1.0 (it gives 1.05).
+iaux: 22 core and 8 loop fingers, mostly PTAT for the weak-inversion aux; 16 uA or more at every corner.} -700 -850 0 0 0.2 0.2 {}
+T {All mirror PMOS are 4u long: each output stays within 1 % of its 0.55 V value from 0.35 V to 0.73 V
+at 1.08 V, and the output and diode VDS differ by up to 0.3 V without moving the laws.} -700 -620 0 0 0.2 0.2 {}
 
-T {START-UP} -700 -420 0 0 0.3 0.3 {}
-T {While the loop is off, M9 holds ks high and M11 pulls pg down and feeds nb.
-Once nb reaches the M1 gate voltage, M10 pulls ks to a few mV and M11 is cut off.} -700 -390 0 0 0.2 0.2 {}
+C {iopin.sym} -1000 -1060 0 0 {name=p1 lab=ilna}
+C {iopin.sym} -1000 -1030 0 0 {name=p2 lab=iaux}
+C {iopin.sym} -1000 -1000 0 0 {name=p3 lab=ivga}
+C {iopin.sym} -1000 -970 0 0 {name=p4 lab=ilad}
+C {iopin.sym} -1000 -920 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -1000 -890 0 0 {name=p6 lab=vss}
 
-T {CORE} -100 -420 0 0 0.3 0.3 {}
-T {OUTPUTS} 500 -420 0 0 0.3 0.3 {}
-T {PMOS unit: 16u/2u in four 4u fingers, 5 uA at typical.} 500 -390 0 0 0.2 0.2 {}
-
-C {iopin.sym} -700 -760 0 0 {name=p1 lab=ilna}
-C {iopin.sym} -700 -730 0 0 {name=p2 lab=iaux}
-C {iopin.sym} -700 -700 0 0 {name=p3 lab=ivga}
-C {iopin.sym} -700 -670 0 0 {name=p4 lab=ilad}
-C {iopin.sym} -700 -620 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -700 -590 0 0 {name=p6 lab=vss}
-
+T {START-UP} -700 -520 0 0 0.3 0.3 {}
+T {While the core is off, M9 holds ks high and M11 pulls pg down and feeds nb. Once nb reaches the M1
+gate voltage, M10 pulls ks to a few mV and M11 is cut off. The M13-M14 loop has no start-up of its own:
+M12 pulls cy up as soon as the core conducts, and that turns M14 on.} -700 -490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -300 0 0 {name=M9 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {0.15u/20u pull-up, 0.15 to 0.5 uA
-over the corners} -700 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} -580 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -620 -300 0 0 {name=l2 lab=vss}
 C {lab_pin.sym} -580 -270 0 1 {name=l3 lab=ks}
 C {lab_pin.sym} -580 -300 0 1 {name=l4 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=M10 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1/4 at the M1 current density:
-sinks 4 uA or more against the
-pull-up, so ks sits at 1 to 3 mV} -700 50 0 0 0.2 0.2 {}
+T {0.15u/20u pull-up, 0.15 to 0.5 uA
+over the corners} -660 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 0 0 0 {name=M10 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -30 0 1 {name=l5 lab=ks}
 C {lab_pin.sym} -620 0 0 0 {name=l6 lab=nb}
 C {lab_pin.sym} -580 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -580 0 0 1 {name=l8 lab=vss}
-
+T {M1/6 at the M1 current density:
+sinks about 3 uA against the pull-up} -660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 -150 0 0 {name=M11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5u/1u injector. After start-up its
-VGS is near -nb, so it carries under 0.2 nA} -420 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} -330 -180 0 1 {name=l9 lab=pg}
 C {lab_pin.sym} -370 -150 0 0 {name=l10 lab=ks}
 C {lab_pin.sym} -330 -120 0 1 {name=l11 lab=nb}
 C {lab_pin.sym} -330 -150 0 1 {name=l12 lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {mirror diode, 5 units; 2u long
-for output resistance and matching} -60 -250 0 0 0.2 0.2 {}
+T {0.5u/1u injector, off once
+ks falls} -410 -100 0 0 0.2 0.2 {}
+T {CORE} -100 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=M3 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l14 lab=pg}
 C {lab_pin.sym} 20 -270 0 1 {name=l15 lab=pg}
 C {lab_pin.sym} 20 -300 0 1 {name=l16 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4 l=2u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {5 units, returns the
-M2 current to M1} 190 -250 0 0 0.2 0.2 {}
+T {mirror diode, 32 fingers
+at 0.625 uA each} -60 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 -300 0 0 {name=M4 l=4u w=128u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 -330 0 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 230 -300 0 0 {name=l18 lab=pg}
 C {lab_pin.sym} 270 -270 0 1 {name=l19 lab=nb}
 C {lab_pin.sym} 270 -300 0 1 {name=l20 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=1u w=1280u ng=128 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {8 x M1 in the same 10u finger, K = 8} -60 50 0 0 0.2 0.2 {}
+T {returns the M2 current
+to M1} 190 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=1u w=3840u ng=384 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l21 lab=pg}
 C {lab_pin.sym} -20 0 0 0 {name=l22 lab=nb}
 C {lab_pin.sym} 20 30 0 1 {name=l23 lab=ns}
 C {lab_pin.sym} 20 0 0 1 {name=l24 lab=vss}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=1u w=160u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {160u/1u: weak inversion at 25 uA;
-2u long moved the current by under 2 %} 190 50 0 0 0.2 0.2 {}
+T {8 x M1, K = 8} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M1 l=1u w=480u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=l25 lab=nb}
 C {lab_pin.sym} 230 0 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 270 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 0 0 1 {name=l28 lab=vss}
-
-C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=23.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {3.08 kohm sets 25 uA at typical
-from I R = 76 mV; 2u wide for matching} 60 240 0 0 0.2 0.2 {}
+T {480u/1u: deep weak inversion
+at 20 uA; halving the density
+moved the ivga law by 0.3 %} 190 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=29.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l29 lab=ns}
 C {lab_pin.sym} 20 230 0 1 {name=l30 lab=vss}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 -300 0 0 {name=M5 l=2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {10 units, 50 uA; within 2.3 % from
-0.45 to 0.75 V out at 1.08 V} 490 -250 0 0 0.2 0.2 {}
+T {sets 20 uA at typical;
+2u wide for matching} 60 240 0 0 0.2 0.2 {}
+T {LOOP CURRENT} 500 -520 0 0 0.3 0.3 {}
+T {C1 is the dominant pole at cy: phase margin 84 degrees or more at the
+five corners (about 62 without it).} 500 -490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 -300 0 0 {name=M12 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -330 0 1 {name=l31 lab=vdd}
 C {lab_pin.sym} 530 -300 0 0 {name=l32 lab=pg}
-C {lab_pin.sym} 570 -270 0 1 {name=l33 lab=ilna}
+C {lab_pin.sym} 570 -270 0 1 {name=l33 lab=cy}
 C {lab_pin.sym} 570 -300 0 1 {name=l34 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M6 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {2 units, 10 uA} 740 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -330 0 1 {name=l35 lab=vdd}
-C {lab_pin.sym} 780 -300 0 0 {name=l36 lab=pg}
-C {lab_pin.sym} 820 -270 0 1 {name=l37 lab=iaux}
-C {lab_pin.sym} 820 -300 0 1 {name=l38 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -300 0 0 {name=M7 l=2u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {10 units, 50 uA} 990 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1070 -330 0 1 {name=l39 lab=vdd}
-C {lab_pin.sym} 1030 -300 0 0 {name=l40 lab=pg}
-C {lab_pin.sym} 1070 -270 0 1 {name=l41 lab=ivga}
-C {lab_pin.sym} 1070 -300 0 1 {name=l42 lab=vdd}
-
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -300 0 0 {name=M8 l=2u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 units, 20 uA} 1240 -250 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 -330 0 1 {name=l43 lab=vdd}
-C {lab_pin.sym} 1280 -300 0 0 {name=l44 lab=pg}
-C {lab_pin.sym} 1320 -270 0 1 {name=l45 lab=ilad}
-C {lab_pin.sym} 1320 -300 0 1 {name=l46 lab=vdd}
+T {8 core fingers,
+5 uA into M13} 490 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -300 0 0 {name=M15 l=4u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -330 0 1 {name=l35 lab=vdd}
+C {lab_pin.sym} 830 -300 0 0 {name=l36 lab=pc}
+C {lab_pin.sym} 870 -270 0 1 {name=l37 lab=pc}
+C {lab_pin.sym} 870 -300 0 1 {name=l38 lab=vdd}
+T {loop mirror diode,
+24 fingers} 790 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 -100 0 0 {name=M14 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 -130 0 1 {name=l39 lab=pc}
+C {lab_pin.sym} 830 -100 0 0 {name=l40 lab=cy}
+C {lab_pin.sym} 870 -70 0 1 {name=l41 lab=cx}
+C {lab_pin.sym} 870 -100 0 1 {name=l42 lab=vss}
+T {follower that drives R2,
+weak inversion} 790 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 100 0 0 {name=M13 l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 70 0 1 {name=l43 lab=cy}
+C {lab_pin.sym} 530 100 0 0 {name=l44 lab=cx}
+C {lab_pin.sym} 570 130 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 570 100 0 1 {name=l46 lab=vss}
+T {6u/1u: its VGS is the loop
+voltage; density picked for
+the best fit of the ivga law} 490 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 870 200 0 0 {name=R2 w=0.5e-6 l=26.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 870 170 0 1 {name=l47 lab=cx}
+C {lab_pin.sym} 870 230 0 1 {name=l48 lab=vss}
+T {19 uA at typical} 910 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 170 0 1 {name=l49 lab=cy}
+C {lab_pin.sym} 400 230 0 1 {name=l50 lab=vss}
+T {about 0.1 pF} 440 240 0 0 0.2 0.2 {}
+T {OUTPUTS} 1200 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M5 l=4u w=132u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l51 lab=vdd}
+C {lab_pin.sym} 1180 -300 0 0 {name=l52 lab=pg}
+C {lab_pin.sym} 1220 -270 0 1 {name=l53 lab=ivga}
+C {lab_pin.sym} 1220 -300 0 1 {name=l54 lab=vdd}
+T {33 core fingers} 1140 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -300 0 0 {name=M6 l=4u w=148u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1470 -330 0 1 {name=l55 lab=vdd}
+C {lab_pin.sym} 1430 -300 0 0 {name=l56 lab=pc}
+C {lab_pin.sym} 1470 -270 0 1 {name=l57 lab=ivga}
+C {lab_pin.sym} 1470 -300 0 1 {name=l58 lab=vdd}
+T {37 loop fingers} 1390 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=M7 l=4u w=80u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1770 -330 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1730 -300 0 0 {name=l60 lab=pg}
+C {lab_pin.sym} 1770 -270 0 1 {name=l61 lab=ilad}
+C {lab_pin.sym} 1770 -300 0 1 {name=l62 lab=vdd}
+T {20 core fingers} 1690 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M8 l=4u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 1 {name=l63 lab=vdd}
+C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=pc}
+C {lab_pin.sym} 2020 -270 0 1 {name=l65 lab=ilad}
+C {lab_pin.sym} 2020 -300 0 1 {name=l66 lab=vdd}
+T {10 loop fingers} 1940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2320 -330 0 1 {name=l67 lab=vdd}
+C {lab_pin.sym} 2280 -300 0 0 {name=l68 lab=pg}
+C {lab_pin.sym} 2320 -270 0 1 {name=l69 lab=ilna}
+C {lab_pin.sym} 2320 -300 0 1 {name=l70 lab=vdd}
+T {28 core fingers} 2240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=164u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2570 -330 0 1 {name=l71 lab=vdd}
+C {lab_pin.sym} 2530 -300 0 0 {name=l72 lab=pc}
+C {lab_pin.sym} 2570 -270 0 1 {name=l73 lab=ilna}
+C {lab_pin.sym} 2570 -300 0 1 {name=l74 lab=vdd}
+T {41 loop fingers} 2490 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M18 l=4u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2870 -330 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 2830 -300 0 0 {name=l76 lab=pg}
+C {lab_pin.sym} 2870 -270 0 1 {name=l77 lab=iaux}
+C {lab_pin.sym} 2870 -300 0 1 {name=l78 lab=vdd}
+T {22 core fingers} 2790 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 0 {name=M19 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -330 0 1 {name=l79 lab=vdd}
+C {lab_pin.sym} 3080 -300 0 0 {name=l80 lab=pc}
+C {lab_pin.sym} 3120 -270 0 1 {name=l81 lab=iaux}
+C {lab_pin.sym} 3120 -300 0 1 {name=l82 lab=vdd}
+T {8 loop fingers} 3040 -250 0 0 0.2 0.2 {}
