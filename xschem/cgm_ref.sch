@@ -16,13 +16,13 @@ T {ivga: 33 core and 37 loop fingers. The temperature slopes of the two voltages
 VTH dependence is partly offset by the core's opposite process trend, so ivga times RD stays within 4 %
 of the I RD law the VGA needs: 1.19, 0.94, 1.04 and 1.06 of typical at ss_hot, ss_cold, ff_cold and ff_hot.
 ilad: 20 core and 10 loop fingers. About two thirds PTAT, so the drop on any rppd follows
-0.6 + 0.4 T/300 K within 2 % at the five corners, which is what the steering taps need.
+0.6 + 0.4 T/300 K within about 2 % at the five corners, which is what the steering taps need.
 ilna: 28 core and 41 loop fingers. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
 and holds both hot corners under 1.2 for the NMOS headroom. A linear mix of the two voltages cannot also
 hold ff_cold under 1.0 (it gives 1.05).
 iaux: 22 core and 8 loop fingers, mostly PTAT for the weak-inversion aux; 16 uA or more at every corner.} -700 -850 0 0 0.2 0.2 {}
-T {All mirror PMOS are 4u long: each output stays within 1 % of its 0.55 V value from 0.35 V to 0.73 V
-at 1.08 V, and the output and diode VDS differ by up to 0.3 V without moving the laws.} -700 -620 0 0 0.2 0.2 {}
+T {Every mirror PMOS is 4u long, so each output stays within 1 % of its 0.55 V value from 0.35 V to 0.73 V
+at 1.08 V. At 2u the span was 2.5 % at ss_cold.} -700 -620 0 0 0.2 0.2 {}
 
 C {iopin.sym} -1000 -1060 0 0 {name=p1 lab=ilna}
 C {iopin.sym} -1000 -1030 0 0 {name=p2 lab=iaux}
@@ -48,7 +48,7 @@ C {lab_pin.sym} -620 0 0 0 {name=l6 lab=nb}
 C {lab_pin.sym} -580 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} -580 0 0 1 {name=l8 lab=vss}
 T {M1/6 at the M1 current density:
-sinks about 3 uA against the pull-up} -660 50 0 0 0.2 0.2 {}
+sinks 2 to 4 uA against the pull-up} -660 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -350 -150 0 0 {name=M11 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -330 -180 0 1 {name=l9 lab=pg}
 C {lab_pin.sym} -370 -150 0 0 {name=l10 lab=ks}
@@ -82,9 +82,10 @@ C {lab_pin.sym} 270 -30 0 1 {name=l25 lab=nb}
 C {lab_pin.sym} 230 0 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 270 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 0 0 1 {name=l28 lab=vss}
-T {480u/1u: deep weak inversion
-at 20 uA; halving the density
-moved the ivga law by 0.3 %} 190 50 0 0 0.2 0.2 {}
+T {480u/1u: deep weak inversion at
+20 uA. At four times this density
+the best ivga mix only just
+reached its 4 % window} 190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=29.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l29 lab=ns}
 C {lab_pin.sym} 20 230 0 1 {name=l30 lab=vss}
@@ -129,7 +130,7 @@ T {19 uA at typical} 910 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C1 model=cap_cmim w=7e-6 l=7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 170 0 1 {name=l49 lab=cy}
 C {lab_pin.sym} 400 230 0 1 {name=l50 lab=vss}
-T {about 0.1 pF} 440 240 0 0 0.2 0.2 {}
+T {about 75 fF} 440 240 0 0 0.2 0.2 {}
 T {OUTPUTS} 1200 -520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M5 l=4u w=132u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l51 lab=vdd}
