@@ -15,6 +15,9 @@ pc with a common drain, and the ratio of their finger counts sets its law (unit 
 T {ivga: 33 core and 37 loop fingers. The temperature slopes of the two voltages cancel, and the loop's
 VTH dependence is partly offset by the core's opposite process trend, so ivga times RD stays within 4 %
 of the I RD law the VGA needs: 1.19, 0.94, 1.04 and 1.06 of typical at ss_hot, ss_cold, ff_cold and ff_hot.
+Note that ff_cold runs at 1.32 V and owes about 4 % of its figure to the supply: the drain of M2 follows
+vdd, and the core current rises 6 % from 1.08 V to 1.32 V. With an ideal cascode on M2 and the same fingers,
+ff_cold fell to 1.03 and ss_hot rose to 1.21.
 ilad: 20 core and 10 loop fingers. About two thirds PTAT, so the drop on any rppd follows
 0.6 + 0.4 T/300 K within about 2 % at the five corners, which is what the steering taps need.
 ilna: 28 core and 41 loop fingers. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
@@ -83,9 +86,10 @@ C {lab_pin.sym} 230 0 0 0 {name=l26 lab=nb}
 C {lab_pin.sym} 270 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 0 0 1 {name=l28 lab=vss}
 T {480u/1u: deep weak inversion at
-20 uA. At four times this density
-the best ivga mix only just
-reached its 4 % window} 190 50 0 0 0.2 0.2 {}
+20 uA. At three times this density
+the best ivga mix kept 0.2 % of
+its 4 % window. Its VDS (= nb) is
+only 70 mV at ff_hot} 190 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 200 0 0 {name=R1 w=2e-6 l=29.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 170 0 1 {name=l29 lab=ns}
 C {lab_pin.sym} 20 230 0 1 {name=l30 lab=vss}
