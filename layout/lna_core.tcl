@@ -77,7 +77,7 @@ set pitch_n [expr {$ln + 0.38}]
 set pitch_p [expr {$lp + 0.38}]
 set xn 0.0
 set yn 0.0
-place sg13_lv_nmos MN_MA $xn $yn w $wn l $ln nf $nf_n guard 1 conn_gates 1
+place sg13_lv_nmos MN_MA $xn $yn w $wn l $ln nf $nf_n guard 1 conn_gates 1 viagate 0
 set ring_n [expr {$nf_n / 2.0 * $pitch_n + $ring_row}]
 
 set xp 0.0
@@ -120,8 +120,8 @@ set x_first [expr {[strip_x $xn $nf_n $pitch_n 0.5] - 0.1}]
 set x_split [expr {[strip_x $xn $nf_n $pitch_n [expr {$n_aux - 0.5}]] + 0.1}]
 set x_main [expr {[strip_x $xn $nf_n $pitch_n [expr {$n_aux + 0.5}]] - 0.1}]
 set x_last [expr {[strip_x $xn $nf_n $pitch_n [expr {$nf_n - 0.5}]] + 0.1}]
-port_label ga metal2 $x_first [expr {$y_gate_n - 0.145}] $x_split [expr {$y_gate_n + 0.145}] 3
-port_label gn metal2 $x_main [expr {$y_gate_n - 0.145}] $x_last [expr {$y_gate_n + 0.145}] 2
+port_label ga metal1 $x_first [expr {$y_gate_n - 0.08}] $x_split [expr {$y_gate_n + 0.08}] 3
+port_label gn metal1 $x_main [expr {$y_gate_n - 0.08}] $x_last [expr {$y_gate_n + 0.08}] 2
 
 # PMOS WIRING
 set x_bus_p [expr {$yp - $wp / 4.0}]
