@@ -76,8 +76,9 @@ typical: netlist
 
 # RECORDS
 # Sweeps too long or too detailed for CI, whose outputs are kept under doc/.
-noise-budget: netlist
-	$(PYTHON) scripts/noise_budget.py --corner ss_hot --freq 2.17e9 --out doc/noise_budget.md
+noise-budget: netlist layout
+	signoff extract signoff/lna_core.toml lna_core
+	$(PYTHON) scripts/noise_budget.py --corner ss_hot --freq 2.17e9 --extracted build/extracted/lna_core.spice --out doc/noise_budget.md
 
 aux-sweep: netlist
 	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --plot doc/aux_sweep.png
