@@ -12,4 +12,10 @@ echo "margin_lna_n_mv = $&margin_lna_n_mv"
 echo "margin_m1_mv = $&margin_m1_mv"
 echo "margin_m2_mv = $&margin_m2_mv"
 echo "margin_min_mv = $&margin_min_mv"
+
+* vcas that would balance M1 and M2, taking x to follow vcas one to one
+let vcas_v = v(xdut.vcas)
+let vcas_balanced_v = vcas_v + (margin_m2_mv - margin_m1_mv)/2000
+echo "vcas_v = $&vcas_v"
+echo "vcas_balanced_v = $&vcas_balanced_v"
 .endc

@@ -6,11 +6,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasError, noise, pick, sparams, twotone, wrdata
+from . import MeasError, codestep, noise, pick, sparams, twotone, wrdata
 
 CODES = range(8)
 STABILITY_SPAN = (10e6, 10e9)
 CODE_FREQS = ((900e6, "900"), (1.9e9, "1900"))
+IM3_SLOPE = (2.85, 3.15)  # dB/dB between the two two-tone levels
+TONE_EQUALITY = 0.01
 
 
 def environment(name):
@@ -106,6 +108,66 @@ def lna_ip3(args):
     return [("iip3_on_dbm", iip3["on"]), ("iip3_off_dbm", iip3["off"]), ("aux_gain_db", iip3["on"] - iip3["off"])]
 
 
+def chain_ip3(args):
+    levels = {}
+    for level in ("high", "low"):
+        name = f"chain_ip3_{level}.dat"
+        time, vsrc, vout = wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False)
+        try:
+            source, output = twotone.tone_amplitudes(
+                time, [vsrc, vout], [args.f1, args.f2, 2 * args.f1 - args.f2, 2 * args.f2 - args.f1],
+                args.window, abs(args.f2 - args.f1))
+            iip3 = twotone.two_tone_iip3(time, vsrc, vout, args.f1, args.f2, args.window)
+        except MeasError as error:
+            raise MeasError(f"{name}: {error}") from None
+        if abs(source[0] / source[1] - 1) > TONE_EQUALITY:
+            raise MeasError(f"{name}: source tones of {source[0]:.4g} and {source[1]:.4g} V differ by more than 1 %")
+        levels[level] = (source, output, iip3)
+    return chain_ip3_figures(levels["high"], levels["low"])
+
+
+def chain_ip3_figures(high, low):
+    """IIP3 from the low level and the IM3 slope of each product between the two levels.
+
+    Each level is (source amplitudes at f1 and f2, output amplitudes at f1, f2 and the lower
+    and upper IM3 products, IIP3 in dBm). The slope farthest from 3 dB/dB is reported.
+    """
+    (source_high, output_high, _), (source_low, output_low, iip3_low) = high, low
+    step_db = 20 * np.log10(np.mean(source_high[:2]) / np.mean(source_low[:2]))
+    if step_db < 3:
+        raise MeasError(f"the two levels are {step_db:.2f} dB apart, too close for an IM3 slope")
+    slopes = 20 * np.log10(np.asarray(output_high[2:4]) / np.asarray(output_low[2:4])) / step_db
+    slope = float(slopes[np.argmax(np.abs(slopes - 3))])
+    low_limit, high_limit = IM3_SLOPE
+    if not low_limit <= slope <= high_limit:
+        raise MeasError(f"IM3 rises {slope:.3f} dB/dB between the two levels, outside {low_limit} to {high_limit}")
+    return [("iip3_dbm", iip3_low), ("im3_slope", slope)]
+
+
+def code_change(args):
+    time, vin, vmix = wrdata.load(data_file("code_change.dat"), "time", ["vin", "vmix"], complex_values=False)
+    try:
+        codes = [int(code) for code in args.codes.split(",")]
+        times = [float(value) for value in args.times.split(",")]
+    except ValueError:
+        raise MeasError(f"--codes and --times must be lists separated by commas: '{args.codes}', '{args.times}'") from None
+    if len(codes) < 2 or any(not 0 <= code <= 7 for code in codes):
+        raise MeasError(f"--codes needs a starting code and at least one change, each 0 to 7: '{args.codes}'")
+    if len(times) != len(codes) - 1 or any(later <= earlier for earlier, later in zip(times, times[1:] + [args.stop])):
+        raise MeasError(f"--times needs one rising time for each code change, all before --stop {args.stop:g}")
+
+    centre, gain = codestep.gain_envelope(time, vin, vmix, args.freq)
+    before = codestep.final_gain(centre, gain, times[0])
+    figures, settles, excursions = [], [], []
+    for (old, new), start, stop in zip(zip(codes, codes[1:]), times, times[1:] + [args.stop]):
+        settle, excursion, before = codestep.code_change(centre, gain, start, stop, before)
+        figures += [(f"settle_{old}to{new}_ns", settle * 1e9), (f"excursion_{old}to{new}_db", excursion)]
+        settles.append(settle)
+        excursions.append(excursion)
+    figures += [("settle_max_ns", max(settles) * 1e9), ("excursion_max_db", max(excursions)),
+                ("gain_final_db", before)]
+    return figures
+
 # COMMAND LINE
 
 def parser():
@@ -125,6 +187,17 @@ def parser():
     two.add_argument("--f2", type=float, default=950e6)
     two.add_argument("--window", type=float, default=40e-9)
     two.set_defaults(run=lna_ip3)
+    chain = benches.add_parser("chain_ip3")
+    chain.add_argument("--f1", type=float, default=900e6)
+    chain.add_argument("--f2", type=float, default=950e6)
+    chain.add_argument("--window", type=float, default=40e-9)
+    chain.set_defaults(run=chain_ip3)
+    change = benches.add_parser("code_change")
+    change.add_argument("--freq", type=float, default=900e6)
+    change.add_argument("--codes", default="7,0,7,3,4,3")
+    change.add_argument("--times", default="0.3e-6,1.4e-6,1.9e-6,3.0e-6,3.6e-6")
+    change.add_argument("--stop", type=float, default=4.2e-6)
+    change.set_defaults(run=code_change)
     return top
 
 
