@@ -238,12 +238,19 @@ C {lab_pin.sym} 1020 480 0 0 {name=l149 lab=vss}
 C {lab_pin.sym} 1020 450 0 0 {name=l150 lab=vss}
 T {code 7: vsteer to vss} 1040 460 0 0 0.2 0.2 {}
 T {WIRE LOADS} -600 1050 0 0 0.3 0.3 {}
-T {Not drawn as capacitors: vcas and vsteer carry 4 pF or more of decoupling each, against an
-estimated 30 fF of routing (300 um at 0.1 fF/um), and the taps, vt and the follower node a are
-local to the block.} -600 1090 0 0 0.2 0.2 {}
-C {iopin.sym} -600 1250 0 0 {name=p1 lab=ilad}
-C {iopin.sym} -600 1270 0 0 {name=p2 lab=sel[7:0]}
-C {iopin.sym} -600 1290 0 0 {name=p3 lab=vcas}
-C {iopin.sym} -600 1310 0 0 {name=p4 lab=vsteer}
-C {iopin.sym} -600 1330 0 0 {name=p5 lab=vdd}
-C {iopin.sym} -600 1350 0 0 {name=p6 lab=vss}
+T {Estimated: vcas and vsteer each run about 300 um to the VGA at 0.1 fF/um, drawn as 30 fF
+(Cwvc, Cwvs). The taps, vt, vsw and the follower node a are local to the block and get none.} -600 1090 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -600 1150 0 0 {name=Cwvc model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
+T {30 fF} -580 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} -600 1120 0 0 {name=lw1 lab=vcas}
+C {lab_pin.sym} -600 1180 0 0 {name=lw2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -400 1150 0 0 {name=Cwvs model=cap_cmim w=4.45e-6 l=4.45e-6 m=1 spiceprefix=X}
+T {30 fF} -380 1120 0 0 0.2 0.2 {}
+C {lab_pin.sym} -400 1120 0 0 {name=lw3 lab=vsteer}
+C {lab_pin.sym} -400 1180 0 0 {name=lw4 lab=vss}
+C {iopin.sym} -600 1300 0 0 {name=p1 lab=ilad}
+C {iopin.sym} -600 1320 0 0 {name=p2 lab=sel[7:0]}
+C {iopin.sym} -600 1340 0 0 {name=p3 lab=vcas}
+C {iopin.sym} -600 1360 0 0 {name=p4 lab=vsteer}
+C {iopin.sym} -600 1380 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -600 1400 0 0 {name=p6 lab=vss}
