@@ -25,7 +25,7 @@ op
 let vga_core_ma = 1000*(@n.xdut.xvga.xm2.nsg13_lv_nmos[ids] + @n.xdut.xvga.xm3.nsg13_lv_nmos[ids])
 let vga_replica_ma = 1000*@n.xdut.xvga.xm1r.nsg13_lv_nmos[ids]
 let vcas_pass_ma = 1000*@n.xdut.xlad.xmp.nsg13_lv_pmos[ids]
-let vcas_divider_ma = 1000*v(xdut.xlad.vt)/43.2k
+let vcas_divider_ma = 1000*v(xdut.xlad.vt)/51.5k
 let ladder_input_ma = 1000*@n.xdut.xlad.xmld.nsg13_lv_nmos[ids]
 let vga_ladder_ma = vga_core_ma + vga_replica_ma + vcas_pass_ma + vcas_divider_ma + ladder_input_ma
 echo "vga_core_ma = $&vga_core_ma"

@@ -7,29 +7,29 @@ E {}
 T {STEER LADDER} -600 -700 0 0 0.4 0.4 {}
 T {vcas comes from a flipped voltage follower. MS senses vcas against the divider tap vt at a
 fixed current, and MP, a PMOS held in triode when cold, feeds vcas from vdd. vcas settles at
-0.432 vdd plus one PMOS VSG, which tracks the value that balances the margins of M1 and M2.
+0.515 vdd plus one PMOS VSG, which tracks the value that balances the margins of M1 and M2.
 The string and code 0 hang from vcas, and vsteer reaches them through a slew resistor.} -600 -660 0 0 0.2 0.2 {}
 T {VCAS SOURCE} -600 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MLD l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -600 -300 0 0 {name=MLD l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -580 -330 0 0 {name=l1 lab=ilad}
 C {lab_pin.sym} -620 -300 0 0 {name=l2 lab=ilad}
 C {lab_pin.sym} -580 -270 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} -580 -300 0 0 {name=l4 lab=vss}
-T {input diode, 20 uA; 8u long so the
-sink copies it within 2 % at its higher VDS} -580 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MLB l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input diode, 20 uA; 16u long so the sink copies
+it within 2 % at its higher VDS, and wide for matching} -580 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -300 0 0 {name=MLB l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -330 0 0 {name=l5 lab=a}
 C {lab_pin.sym} -320 -300 0 0 {name=l6 lab=ilad}
 C {lab_pin.sym} -280 -270 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -280 -300 0 0 {name=l8 lab=vss}
 T {5 uA into the follower} -280 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -450 0 0 {name=MS l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -450 0 0 {name=MS l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -480 0 0 {name=l9 lab=vcas}
 C {lab_pin.sym} -320 -450 0 0 {name=l10 lab=vt}
 C {lab_pin.sym} -280 -420 0 0 {name=l11 lab=a}
 C {lab_pin.sym} -280 -450 0 0 {name=l12 lab=vcas}
-T {follower, own well: VSG at 5 uA
-tracks the VGS of M2 over corners} -280 -500 0 0 0.2 0.2 {}
+T {follower, own well: VSG at 5 uA in weak
+inversion tracks the VGS of M2 over corners} -280 -500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=MP l=0.13u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -480 0 0 {name=l13 lab=vdd}
 C {lab_pin.sym} -20 -450 0 0 {name=l14 lab=a}
@@ -41,14 +41,14 @@ C {sg13g2_pr/cap_cmim.sym} 0 -300 0 0 {name=CC model=cap_cmim w=25.8e-6 l=25.8e-
 C {lab_pin.sym} 0 -330 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 0 -270 0 0 {name=l18 lab=vcas}
 T {1 pF pole splitting} 20 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RT1 w=1e-6 l=220.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 -450 0 0 {name=RT1 w=1e-6 l=188.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -480 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 200 -420 0 0 {name=l20 lab=vt}
-T {56.8k} 210 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=RT2 w=1e-6 l=167.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {48.5k} 210 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 200 -300 0 0 {name=RT2 w=1e-6 l=200.19e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -330 0 0 {name=l21 lab=vt}
 C {lab_pin.sym} 200 -270 0 0 {name=l22 lab=vss}
-T {43.2k: vt = 0.432 vdd} 210 -310 0 0 0.2 0.2 {}
+T {51.5k: vt = 0.515 vdd} 210 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 350 -300 0 0 {name=Ct model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 350 -330 0 0 {name=l23 lab=vt}
 C {lab_pin.sym} 350 -270 0 0 {name=l24 lab=vss}
@@ -58,34 +58,35 @@ C {lab_pin.sym} 500 -330 0 0 {name=l25 lab=vcas}
 C {lab_pin.sym} 500 -270 0 0 {name=l26 lab=vss}
 T {4 pF: AC ground for the M2 gate} 520 -330 0 0 0.2 0.2 {}
 T {TAP STRING} 700 -700 0 0 0.3 0.3 {}
-T {rppd 1u wide at 20 uA. The reference sets that current as V0 (0.6 + 0.4 T/300 K) over an rppd,
-so the drops follow the steering pair's curve and not the rppd corner. Taps 30, 66, 108, 144,
-181 and 226 mV below vcas at typical give steps near 2 dB.} 700 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=R0 w=1e-6 l=5.488e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {rppd 2u wide at 20 uA, for matching. The reference sets that current as V0 (0.6 + 0.4 T/300 K) over an rppd,
+so the drops follow the steering pair's curve and not the rppd corner. Taps 30, 66, 106, 144,
+181 and 229 mV below vcas at typical give steps near 2 dB. The last segment is long, so the
+6-to-7 step stays clear of 3 dB under mismatch at ff_cold, where it is most sensitive to the VGA current.} 700 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=R0 w=2e-6 l=11.224e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -480 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} 700 -420 0 0 {name=l28 lab=t1}
 T {1.48k} 710 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 850 -450 0 0 {name=R1 w=1e-6 l=6.641e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 850 -450 0 0 {name=R1 w=2e-6 l=13.526e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 -480 0 0 {name=l29 lab=t1}
 C {lab_pin.sym} 850 -420 0 0 {name=l30 lab=t2}
 T {1.78k} 860 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R2 w=1e-6 l=7.794e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R2 w=2e-6 l=15.057e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} 1000 -420 0 0 {name=l32 lab=t3}
-T {2.07k} 1010 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1150 -450 0 0 {name=R3 w=1e-6 l=6.641e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.97k} 1010 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1150 -450 0 0 {name=R3 w=2e-6 l=14.291e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -480 0 0 {name=l33 lab=t3}
 C {lab_pin.sym} 1150 -420 0 0 {name=l34 lab=t4}
-T {1.78k} 1160 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -450 0 0 {name=R4 w=1e-6 l=6.833e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.88k} 1160 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -450 0 0 {name=R4 w=2e-6 l=13.908e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -480 0 0 {name=l35 lab=t4}
 C {lab_pin.sym} 1300 -420 0 0 {name=l36 lab=t5}
 T {1.83k} 1310 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=1e-6 l=8.370e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=2e-6 l=18.123e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 -480 0 0 {name=l37 lab=t5}
 C {lab_pin.sym} 1450 -420 0 0 {name=l38 lab=t6}
-T {2.22k} 1460 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MLS l=8u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.37k} 1460 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MLS l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l39 lab=t6}
 C {lab_pin.sym} 680 -300 0 0 {name=l40 lab=ilad}
 C {lab_pin.sym} 720 -270 0 0 {name=l41 lab=vss}

@@ -22,7 +22,7 @@ T {20 kohm gate bias} -280 -30 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -30 0 0 {name=l3 lab=vb1}
 C {lab_pin.sym} -300 30 0 0 {name=l4 lab=g1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M1 l=0.13u w=134u ng=67 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {67 x 2u: gm/Id near 11 at 1.67 mA,
+T {67 x 2u: gm/Id near 12 at 1.67 mA,
 moderate inversion for headroom} 40 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 0 {name=l5 lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=g1}
