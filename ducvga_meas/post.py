@@ -13,8 +13,6 @@ STABILITY_SPAN = (10e6, 10e9)
 CODE_FREQS = ((900e6, "900"), (1.9e9, "1900"))
 EDGE_FREQS = ((729e6, "729"), (2170e6, "2170"))
 IP3_LEVELS = ("hi", "lo")
-IM3_SLOPE = (2.85, 3.15)  # dB/dB between the two two-tone levels
-TONE_EQUALITY = 0.01
 
 
 def environment(name):
@@ -118,7 +116,7 @@ def lna_ip3(args):
             time, vsrc, vout = wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False)
             records.append((time, vsrc, vout))
         try:
-            figures[state], _, figures[f"slope_{state}"] = twotone.two_level_iip3(
+            _, figures[state], figures[f"slope_{state}"] = twotone.two_level_iip3(
                 records[0], records[1], args.f1, args.f2, args.window)
         except MeasError as error:
             raise MeasError(f"ip3_{state}: {error}") from None
@@ -128,39 +126,15 @@ def lna_ip3(args):
 
 
 def chain_ip3(args):
-    levels = {}
+    records = []
     for level in ("high", "low"):
         name = f"chain_ip3_{level}.dat"
-        time, vsrc, vout = wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False)
-        try:
-            source, output = twotone.tone_amplitudes(
-                time, [vsrc, vout], [args.f1, args.f2, 2 * args.f1 - args.f2, 2 * args.f2 - args.f1],
-                args.window, abs(args.f2 - args.f1))
-            iip3 = twotone.two_tone_iip3(time, vsrc, vout, args.f1, args.f2, args.window)
-        except MeasError as error:
-            raise MeasError(f"{name}: {error}") from None
-        if abs(source[0] / source[1] - 1) > TONE_EQUALITY:
-            raise MeasError(f"{name}: source tones of {source[0]:.4g} and {source[1]:.4g} V differ by more than 1 %")
-        levels[level] = (source, output, iip3)
-    return chain_ip3_figures(levels["high"], levels["low"])
-
-
-def chain_ip3_figures(high, low):
-    """IIP3 from the low level and the IM3 slope of each product between the two levels.
-
-    Each level is (source amplitudes at f1 and f2, output amplitudes at f1, f2 and the lower
-    and upper IM3 products, IIP3 in dBm). The slope farthest from 3 dB/dB is reported.
-    """
-    (source_high, output_high, _), (source_low, output_low, iip3_low) = high, low
-    step_db = 20 * np.log10(np.mean(source_high[:2]) / np.mean(source_low[:2]))
-    if step_db < 3:
-        raise MeasError(f"the two levels are {step_db:.2f} dB apart, too close for an IM3 slope")
-    slopes = 20 * np.log10(np.asarray(output_high[2:4]) / np.asarray(output_low[2:4])) / step_db
-    slope = float(slopes[np.argmax(np.abs(slopes - 3))])
-    low_limit, high_limit = IM3_SLOPE
-    if not low_limit <= slope <= high_limit:
-        raise MeasError(f"IM3 rises {slope:.3f} dB/dB between the two levels, outside {low_limit} to {high_limit}")
-    return [("iip3_dbm", iip3_low), ("im3_slope", slope)]
+        records.append(wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False))
+    try:
+        high, low, slope = twotone.two_level_iip3(records[0], records[1], args.f1, args.f2, args.window)
+    except MeasError as error:
+        raise MeasError(f"chain_ip3: {error}") from None
+    return [("iip3_dbm", low), ("iip3_high_dbm", high), ("im3_slope", slope)]
 
 
 def code_change(args):

@@ -143,7 +143,7 @@ def im3_slope(source_high, im3_high, source_low, im3_low):
 
 
 def two_level_iip3(high, low, f1, f2, window, rs=50.0):
-    """IIP3 at the higher drive level, checked by the IM3 slope against a record at a lower level.
+    """IIP3 at two drive levels, checked by the IM3 slope between them.
 
     high and low are (time, vsrc, vout). Returns (iip3_dbm at the high level, iip3_dbm at the
     low level, slope). A slope off 3 dB/dB means the high level is past the weakly nonlinear
