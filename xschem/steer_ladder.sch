@@ -60,8 +60,9 @@ T {4 pF: AC ground for the M2 gate} 520 -330 0 0 0.2 0.2 {}
 T {TAP STRING} 700 -700 0 0 0.3 0.3 {}
 T {rppd 2u wide at 20 uA, for matching. The reference sets that current as V0 (0.6 + 0.4 T/300 K) over an rppd,
 so the drops follow the steering pair's curve and not the rppd corner. Taps 30, 66, 106, 144,
-181 and 227 mV below vcas at typical give steps near 2 dB. The last segment is long, so the
-6-to-7 step stays clear of 3 dB under mismatch at ff_cold, where it is most sensitive to the VGA current.} 700 -660 0 0 0.2 0.2 {}
+181 and 225 mV below vcas at typical give steps near 2 dB. The last segment sets the 6-to-7 step between
+the two cold corners: 2 mV longer takes it under 1 dB at ss_cold under mismatch, and 2 mV shorter
+towards 3 dB at ff_cold.} 700 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=R0 w=2e-6 l=11.224e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -480 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} 700 -420 0 0 {name=l28 lab=t1}
@@ -82,10 +83,10 @@ C {sg13g2_pr/rppd.sym} 1300 -450 0 0 {name=R4 w=2e-6 l=13.908e-6 model=rppd body
 C {lab_pin.sym} 1300 -480 0 0 {name=l35 lab=t4}
 C {lab_pin.sym} 1300 -420 0 0 {name=l36 lab=t5}
 T {1.83k} 1310 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=2e-6 l=17.547e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=2e-6 l=16.79e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 -480 0 0 {name=l37 lab=t5}
 C {lab_pin.sym} 1450 -420 0 0 {name=l38 lab=t6}
-T {2.30k} 1460 -460 0 0 0.2 0.2 {}
+T {2.20k} 1460 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MLS l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l39 lab=t6}
 C {lab_pin.sym} 680 -300 0 0 {name=l40 lab=ilad}
