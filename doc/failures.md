@@ -64,3 +64,17 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - The first cut of those rows reached into the strip and the guard ring above it (M1.a, M2.a) and left 0.18 um of Metal2 (M2.b). Fix: poly and Metal1 are cut 0.18 um wide within the gate row only, Metal2 0.22 um.
 - Magic wrote rppd without EXTBlock, so lvs saw no resistor. Fix: scripts/gds_extblock.py adds EXTBlock over each resistor's poly and body, 0.18 um beyond them, after Magic writes the GDS.
 - Hand ngspice runs need the kit's .spiceinit in the run folder, or the rppd model is not found.
+
+## Reference laws
+- A flat V over R cannot be built from MOS and rppd alone: the NMOS VGS moves 65 to 82 mV between ss and ff, so any VGS plus PTAT voltage that is flat in temperature moves 7 to 9 % over process. Even a flat V would miss the VGA's I RD law at ss_hot (1.096 against 1.15) and ss_cold (0.919 against 0.96). A PMOS minus NMOS voltage cancels process but leaves about 0.1 V of signal and still 4 %. Fix: every output sums a PTAT/R current from the weak-inversion core and a VGS/R current from a small loop, whose process trends are opposite, in a finger ratio of its own.
+- The first mix with 2u-long mirrors gave ivga 0.9075 of typical at ss_cold (-5.5 % off its law), and the outputs moved 2.5 % over their compliance range, because the output and diode VDS differ. Fix: 4u mirrors, and the fingers refitted with each user's replica as the load.
+- At three times the core current density (M1 160u at 20 uA) the best ivga mix kept only 0.2 % of its window. Fix: M1 480u. The cost is an M1 VDS of 70 mV at ff_hot, about 2.3 UT.
+- An ideal cascode on the core's M2 cut its supply dependence from 6 % to 0.5 % between 1.08 and 1.32 V, but after refitting ivga and ilad each missed their windows by about 1 %. It was not kept, so ff_cold owes about 4 % of its ilna to the 1.32 V supply.
+- Still open: ilna at ff_cold is 1.048 of typical against the LNA's 0.85 to 1.00. No mix of the two currents holds ss_cold at 0.95 or more and ff_cold at 1.00 or less together. The mix protects ss_cold, where the first cut missed its gain. At ff_cold the LNA gain at 900 MHz is then 17.9 dB, inside its window.
+
+## VGA, vcas source and ladder
+- The first ladder sink (16u/4u in weak inversion) copied the input diode 1.08 to 1.13 times over the corners. Fix: 8u/16u devices (1.003 to 1.020) and the string scaled by 1/1.013.
+- The first vcas follower (2u PMOS, divider at 0.432 vdd) sat 34 mV above the balanced vcas at ff_hot and 25 mV below it at ss_cold, leaving M2 99 mV of margin. Fix: the sensing PMOS in weak inversion (8u/0.5u) and the divider at 0.515 vdd, chosen from a VSG sweep at the five corners. vcas is now within -15 to +6 mV of its balanced value.
+- With the real reference in place of ideal laws, the 6-to-7 step at ss_cold fell to 1.08 dB nominal and 0.94 dB in 5 of 16 mismatch samples, while ff_cold and ff_hot kept it at 2.3 to 2.4 dB. The ladder current's loop part rises for slow MOS, so the ss drops came out about 1.5 % long, and the step there moves about 0.11 dB per 1 %. Fix: ilad takes 21 core and 9 loop fingers (was 20 and 10) and the last segment is 2 mV shorter. Worst of 16 samples: 1.16 dB at ss_cold and 2.84 dB at ff_cold, and the law still holds within 1.8 % of V0 (0.6 + 0.4 T/300 K).
+- The chain two-tone post rejected a record of 39.9986 ns against its 40 ns window. Fix: the bench saves from 19 ns.
+- The code-change envelope needs 16 samples a period and rejected a 70 ps step. Fix: the bench steps at 60 ps.
