@@ -80,6 +80,9 @@ noise-budget: netlist layout
 	signoff extract signoff/lna_core.toml lna_core
 	$(PYTHON) scripts/noise_budget.py --corner ss_hot --freq 2.17e9 --extracted build/extracted/lna_core.spice --out doc/noise_budget.md
 
+crossings: netlist layout
+	$(PYTHON) scripts/crossings.py --out doc/crossings.md
+
 aux-sweep: netlist
 	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --plot doc/aux_sweep.png
 
