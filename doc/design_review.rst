@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan, and the plan was corrected. A second review of the plan added two cases. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result so far. Results are from the schematic (``signoff sim signoff/ducvga.toml BENCH --corner CORNER``), with lna_core not yet drawn.
+The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
+
+Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 841cc15, verdict SIGNOFF OPEN with only the model and logic rows open. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 30 12 30 22
+   :widths: 5 30 11 30 24
 
    * - Case
      - Failing case
@@ -15,55 +17,170 @@ The plan was reviewed before design by reviewers who had only the requirements a
    * - R1
      - Headroom at 85 C: every I R drop and overdrive scales as 1/(mu R), so the VGA stack goes into triode at 1.08 V and the LNA NMOS drain meets its VDSsat.
      - risks gain and IIP3
-     - ss_hot is ss, 1.08 V, 85 C with bcs rppd. The reference core runs in weak inversion, so its current is n UT ln(K)/R and every I R drop scales with n UT (1.19 hot) rather than 1/(mu R) (1.5). vcas comes from a wide-swing replica.
-     - ac prints the margins: LNA NMOS, M1 and M2 hold 117, 67 and 158 mV at ss_hot. M1 has 37 mV at ss_cold.
+     - The VGA current holds I(M1) RD at 0.38 V (C12), vcas balances the margins of M1 and M2, and the LNA current is clamped hot (P3).
+     - margin_min row (50 mV or more, every corner): 129.9 mV at ss_hot, 142.5 mV at ff_hot. Crossings: 133.4 mV or more.
    * - R2
      - Minimum gain: M3 = 4 x M2 caps attenuation at 14 dB, and code 0 from a separate diode gives an 11.6 dB range under mismatch. M3 leaks at code 7 when cold.
      - blocks the range row under mismatch
-     - M3 is 8 x M2 (19 dB ceiling). Code 0 is the top tap of the string that hangs from vcas. Code 7 holds vsteer at vss through an NMOS.
-     - codes with 16 samples: range at least 13.2 dB at every corner, at least 12.7 dB under mismatch (ss_cold, 1.9 GHz).
+     - M3 is five times M2 (600u and 120u), code 0 is the vcas node itself, and code 7 holds vsteer at vss.
+     - codes: range 15.33 dB (900 MHz) and 14.67 dB (1.9 GHz) or more; under mismatch 15.11 and 14.44 dB or more.
    * - R3
      - NF counted low; at ss_hot, 1.9 to 2.17 GHz, it reaches 4.3 to 4.9 dB.
      - risks the NF row
-     - LNA current 3.6 mA, Cn and Ca 6 pF. Still open: the stability dampers added about 0.4 dB and the LNA gain sits at 12.8 to 14.7 dB.
-     - noise: 4.40 dB at tt, 5.44 dB at ss_hot, 4.63 dB at ss_cold, 3.56 dB at ff_cold. The nf row is pending.
+     - Budgeted at ss_hot and 2.17 GHz term by term (C3, P2, P10).
+     - noise: 4.34 dB at ss_hot, 4.30 dB at ff_hot, 3.56 dB at tt. ``make noise-budget`` (doc/noise_budget.md) gives the terms at ss_hot and 2.17 GHz.
    * - R4
-     - Chain IIP3 is set by the VGA, not the LNA, and reaches about -17 dBm at ss_cold with an undegenerated M1.
+     - Chain IIP3 is set by the VGA, and reaches about -17 dBm at ss_cold with an undegenerated M1.
      - risks the IIP3 row
-     - M1 has 20 ohm rppd degeneration (gm Rs near 0.4).
-     - The model's iip3_dbm is not built yet (pending). lna_ip3 gives the LNA alone 0.66 dBm at tt and -3.96 dBm at ss_hot.
+     - M1 keeps its 20 ohm rppd degeneration, and the VGA current law and balanced vcas hold its intercept (C7, C12).
+     - chain_ip3_transistors row (-13 dBm or better): -11.69 dBm at ss_cold, -9.40 to -10.26 dBm elsewhere. The locked iip3 row judges the model, which is not built yet.
    * - R5
      - LNA gain not designed: with only ro at lna_out the gain floats between corners.
      - risks IIP3 and NF
-     - RL is a drawn 400 ohm rppd to a 10 pF AC ground.
-     - ac prints the LNA gain: 12.8 to 14.7 dB at tt, 11.3 to 13.8 dB at ss_cold. Below the planned 14 to 16 dB window; the damper at lna_out costs about 1 dB.
+     - RL is a drawn 1.3 kohm rppd to a 10 pF AC ground, beside the 25 ohm RISO.
+     - ac: LNA gain 16.1 to 17.9 dB at 729 MHz and 13.9 to 15.8 dB at 2.17 GHz.
    * - R6
      - Cin of 10 pF caps S11 at -13.4 dB and gives about -9.9 dB at ff_cold.
      - misses the S11 stretch row
      - Cin is 24 pF.
-     - ac: S11 -10.3 dB at tt, -9.7, -8.7 and -11.6 dB at ss_hot, ss_cold and ff_cold. The binding -7 dB holds. The -10 dB stretch row is missed at both ss corners.
+     - ac: S11 -10.91 dB or better at every corner, so the -10 dB stretch row is met too.
    * - R7
      - CI time: 30 samples at four corners take the whole CI budget.
      - blocks the 30-minute CI
      - 16 samples a corner and all eight codes in one run.
-     - codes at one corner with its 16 samples takes about 21 s of wall time on 8 cores (about 7 s a run at one thread). The whole CI wall time is in the README.
+     - The whole chain run took 7 min of wall time (41 CPU minutes) on 8 cores. The CI wall time is in the README.
+   * - C1
+     - Gain 13.89 dB at ss_cold, 2.17 GHz: the one PTAT core falls to 0.65x cold, and the LNA and VGA each lose 2.2 dB of gm.
+     - binding gain row
+     - Each output of the reference sums a PTAT/R current from the core and a VGS/R current from a small loop in its own finger ratio: ivga on the I RD law, ilna holding gm cold and clamped hot, ilad on the tap law.
+     - startup: ilna 0.966, 1.180, 1.048 and 1.030 of tt at ss_cold, ss_hot, ff_cold and ff_hot; ivga within 3.6 % of its law. ac: gain 17.78 dB or more (ff_hot, 2.17 GHz).
+   * - C2
+     - The band droops 3.6 to 4.8 dB from 729 MHz to 2.17 GHz, from the stage poles and the lna_out damper.
+     - binding gain and NF rows
+     - No dampers. The ac bench prints the LNA and chain gain at 729 MHz and 2.17 GHz and the droop.
+     - ac: chain droop 3.5 to 5.0 dB (ss_cold worst), chain gain at 2.17 GHz 17.78 dB or more, above the 17 dB line. The extracted core costs about 1 dB of LNA gain at 2.17 GHz against its schematic.
+   * - C3
+     - NF 5.44 dB at ss_hot and 4.8 to 4.9 dB at 85 C; the core makes 45 % of the output noise and the gate damper costs 0.4 dB.
+     - binding NF row
+     - Core resized (NMOS 168u, PMOS 200u), no dampers, RISO at the drains.
+     - noise: 4.34 dB worst (ss_hot, 2.17 GHz). Noise budget there: PMOS 0.44, NMOS 0.33, RF 0.32, VGA 0.51 and RISO 0.08 of F - 1.
+   * - C4
+     - K came from RC dampers that load g and lna_out in band; K 1.06 at ff_cold is too thin for an extracted core.
+     - stability row after extraction
+     - RISO raises the output port's resistance outside the feedback loop (C11).
+     - stability with the extracted core: K 1.40 or more, abs(delta) 0.45 or less. lna_core configuration, core_k row: 1.40 or more. Schematic core: 1.235 or more.
+   * - C5
+     - Code 7 to 0 shares charge between vsteer's and vcas's capacitors: vcas falls 0.35 V and the gain dips through -10 dB for 0.8 us at ss_cold.
+     - chain function
+     - One vcas node for M2, the string and code 0; vsteer slew-limited by a 25 kohm rppd into 4.6 pF; break-before-make tap drivers.
+     - code_change (7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3): settling 853 ns or less (code_settle row, 1 us), excursion 0.067 dB or less (code_excursion row, 0.5 dB).
+   * - C6
+     - M2 keeps 3 mV of margin at ff, 1.08 V, 85 C with bcs rppd.
+     - headroom
+     - ff_hot is a locked corner; vcas balances M1 and M2.
+     - ac at ff_hot: M1 149 mV, M2 142 mV.
+   * - C7
+     - Chain IIP3 -18.1 dBm at ss_cold on the core resized for NF: the VGA's intercept falls to 0.31 V with M1 at 25 mV of margin.
+     - binding IIP3 row
+     - VGA current on the I RD law, M2 120u, balanced vcas. The chain two-tone bench checks the IM3 slope between -35 and -45 dBm per tone.
+     - chain_ip3: -11.69 dBm at ss_cold, slopes 2.99 to 3.06 dB/dB.
+   * - C8
+     - Two-tone benches at -25 dBm read 0.7 dB low; a sweep short of 2.17 GHz passed; tones 2:1 apart passed as equal.
+     - figures read wrong
+     - -35 and -45 dBm with a slope check of 3 +- 0.15 dB/dB; both band edges required; tones equal within 1 %.
+     - pytest: a truncated sweep, a steep IM3 slope, unequal tones, a complex S21 with phase, a larger upper IM3 product and a row with more values than its header, each with a known answer or a failure.
+   * - C9
+     - The aux moves the LNA IIP3 by 0.003 dB: the pair's output and cross terms are 160 times its gate term.
+     - stretch row aux_ip3
+     - None. The aux is kept small (12u, a few uA), and the sweep documents it.
+     - ``make aux-sweep`` at tt: IIP3 1.04 to 1.06 dBm from aux off to 36 uA, largest change -0.022 dB. lna_ip3: aux_gain_db -0.004 dB.
+   * - C10
+     - A 0.5 ns skew of the top code bit passes through code 7 for about 100 ns on a 4 to 3 change.
+     - application
+     - The slew resistor and break-before-make filter it. The datasheet will tell the user to change the pins together.
+     - One scratch run at tt with ideal bias laws, outside CI: 3 to 4 passes code 0 for 0.5 ns and dips 0.44 dB below the span, 4 to 3 passes code 7 and moves 0.04 dB.
+   * - C11
+     - Every shunt damper that reaches K of 1.05 costs 0.5 to 0.9 dB of NF at ss_hot.
+     - binding NF and stability rows
+     - RISO, 25 ohm rppd between the drains and the core's out, drawn at the drains. No dampers.
+     - stability and noise as in C3 and C4. With the real VGA input at lna_out (whole chain, one scratch run outside CI): K 1.44 or more at the five corners.
+   * - C12
+     - Cure of C7: I(M1) RD held at 0.38 V, M2 120u, vcas balancing M1 and M2, within -40/+20 mV at ss_cold where it sits 19 to 59 mV below vdd.
+     - binding IIP3 row, headroom
+     - ivga law from the reference; vcas from a flipped voltage follower (an 8u/0.5u PMOS in its own well senses vcas against a 0.515 vdd tap, a 20u PMOS feeds vcas from vdd), shown stable with 60 degrees or more of phase margin.
+     - ac: vcas against its balanced value -0.5, -12.0, -15.2, -4.3 and +3.1 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot; margins of M1 and M2 130 mV or more.
+   * - C13
+     - M3 of 240u or less cannot meet the range rows, and purely PTAT tap drops break the 6-to-7 step cold.
+     - binding range and step rows
+     - M3 600u with code 0 at vcas; tap drops on V0 (0.6 + 0.4 T/300 K).
+     - codes: steps 1.35 to 2.55 dB nominal, 1.16 to 2.84 dB under mismatch.
+   * - P1
+     - The current budget lines summed to 8.16 mW.
+     - binding power row
+     - One total at tt; the power bench meters each block's supply.
+     - power at tt: 7.36 mW (LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA, decoder 1 nA).
+   * - P2
+     - The NF budget used the VGA term at 15 dB LNA gain while the chain ran at 13 dB at 2.17 GHz.
+     - binding NF row
+     - NF budgeted with the LNA gain at 2.17 GHz; no in-band damping.
+     - ac: LNA gain at 2.17 GHz 13.9 dB at ss_hot; noise 4.34 dB there.
+   * - P3
+     - One gm-holding law grows the LNA current 1.5x hot, so the NMOS drain meets its VDSsat at ss_hot.
+     - headroom
+     - ilna clamped to 1.18 of tt at ss_hot. The PMOS overdrive is 0.24 V at tt against the 0.17 V asked (0.167 V on the NMOS): reaching it needs about 400u of PMOS, 1.2 pF at g and S11 near -7.65 dB, so it is not done.
+     - ac: LNA NMOS margin 161.7 mV at ss_hot, 186 mV or more elsewhere.
+   * - P4
+     - With M2 near an inversion coefficient of 6.5, PTAT taps give a 3.1 dB first step hot.
+     - binding step rows
+     - Tap drops on the V0 law, first step near 2 dB.
+     - codes as in C13.
+   * - P5
+     - A stiff vcas source cannot stop the charge-sharing dip, and a 7 to 0 to 7 bench cannot see a 3 to 4 change through 7 or 0.
+     - chain function
+     - Slew limiting and break-before-make; the code-change bench steps 3 to 4 and 4 to 3 and prints the excursion.
+     - code_change as in C5.
+   * - P6
+     - A separate copy of vcas for the string brings back C5 or R2.
+     - code change, steps under mismatch
+     - One vcas node for M2, the string and code 0.
+     - codes under mismatch and code_change as in C5 and C13.
+   * - P7
+     - PTAT tap drops break the cold 6-to-7 step, and the right law had no accuracy budget (0.11 dB per 1 %).
+     - binding step rows
+     - ilad is V0 (0.6 + 0.4 T/300 K) over an rppd. With the real reference the ss drops came out 1.5 % long and the 6-to-7 step fell to 0.94 dB under mismatch at ss_cold, so one finger moved from the loop to the core and the last segment is 2 mV shorter.
+     - startup with a scratch rppd: the tap drop is within 1.8 % of V0 at the five corners and independent of the rppd corner. codes as in C13.
+   * - P8
+     - On a real vsteer node, x's signal reaches M3's gate through Cgs3 and the code-0 range at 1.9 GHz falls toward 12 dB on 1 pF.
+     - binding range row at 1.9 GHz
+     - 4.6 pF on vsteer; code 0 taken on the real node.
+     - codes: range at 1.9 GHz 14.67 dB or more, 14.44 dB under mismatch.
+   * - P9
+     - A 150 ns slew time constant becomes 176 ns at ss_cold and fails the 1 us rule.
+     - chain function
+     - 25 kohm into 4.6 pF, about 115 ns at tt.
+     - code_change at ss_cold: 7 to 0 settles in 800 ns, 7 to 3 in 853 ns.
+   * - P10
+     - Budget lines contradicted their figures: overhead current, VGA gain hot, the unbudgeted 0.25 dB of NF.
+     - power and NF margins
+     - Lines restated; the NF margin is the allowance for the extracted core and the bias sources.
+     - noise at ss_hot: 4.19 dB on the schematic core and 4.34 dB with it extracted, so extraction takes 0.15 to 0.2 dB of the margin; 0.16 dB remains.
    * - S1
-     - Binding chain rows are never run with the extracted LNA core, so a drawn core that raises NF would still pass.
+     - Binding chain rows never ran with the extracted LNA core.
      - hides layout effects on binding rows
-     - Not built yet: lna_core is not drawn. Once it is, every chain deck that feeds a binding row includes the netlist that CI extracts, and those figures say extracted.
-     - Listed in signoff/pending as extracted_chain.
+     - lna_core is drawn (layout/lna_core.tcl), clean in DRC and matched in LVS, and the chain's configuration runs it extracted.
+     - signoff run signoff/lna_core.toml: drc, lvs, pex and the core_k row pass; every chain row above is on the extracted core.
    * - S2
-     - A string current with gm R held constant scales 0.6 cold and 1.5 hot while the steering pair follows n UT, so the code 7 to 6 step goes to 3.3 dB cold and 1.1 dB hot.
+     - A gm R string current scales 0.6 cold and 1.5 hot while the steering pair follows its own curve.
      - risks the step rows at the corners
-     - The reference core is in weak inversion, so the string current is PTAT and each tap drop is n UT ln(K) times a resistor ratio.
-     - codes: nominal steps 1.69 to 2.09 dB at tt, 1.86 to 2.22 at ss_hot, 1.74 to 2.03 at ss_cold, 1.95 to 2.31 at ff_cold. Under mismatch the worst are 1.25 dB (ss_cold) and 2.80 dB (ff_cold). The locked step rows at every corner keep the case.
+     - Superseded by the V0 law of P7.
+     - codes as in C13.
    * - A1
-     - The LNA two-port is only conditionally stable above 4 GHz (K 0.67 at 10 GHz), because the pair's Cgd dominates the reverse transfer.
+     - The LNA is conditionally stable above 4 GHz (K 0.67 at 10 GHz).
      - fails the stability row
-     - Series RC dampers at g (100 ohm, 0.2 pF) and at lna_out (200 ohm, 0.1 pF). This adds to the plan.
-     - stability: K at least 1.06 (ff_cold), 1.14 at tt. The cost shows in the nf row.
+     - The first cut's RC dampers, since replaced by RISO (C11).
+     - stability as in C4.
    * - A2
-     - The auxiliary transistor cannot raise the LNA IIP3, because the inverter's gate g3 is already small and the output-voltage terms under the 5.5x swing dominate.
+     - The aux cannot raise the LNA IIP3.
      - misses the aux_ip3 stretch row
-     - None found in three attempts (see the failure notes). The aux stays at 10u and 2.7 uA.
-     - lna_ip3: aux_gain_db 0.004 dB at tt, at most 0.012 dB at the other corners.
+     - None; see C9 and the failure notes.
+     - lna_ip3 as in C9.
