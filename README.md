@@ -1,6 +1,6 @@
 # ducvga
 
-ducvga is a variable-gain receive front end for an NB-IoT sensor node on IHP SG13G2 at 1.2 V. It covers 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input. An inverter LNA with rppd shunt feedback is followed by a current-steering cascode VGA whose gain is set in eight steps by a 3-bit code. A weak-inversion auxiliary NMOS beside the LNA's main NMOS is meant to cancel the pair's g3 by derivative superposition. A constant-gm reference with its start-up biases every block. All devices are sg13_lv MOS, rppd and cap_cmim.
+ducvga is a variable-gain receive front end for an NB-IoT sensor node on IHP SG13G2 at 1.2 V. It covers 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input. An inverter LNA with rppd shunt feedback is followed by a current-steering cascode VGA whose gain is set in eight steps by a 3-bit code. A weak-inversion auxiliary NMOS beside the LNA's main NMOS is meant to cancel the pair's g3 by derivative superposition. A reference with its start-up gives every block the current law that its stage needs. All devices are sg13_lv MOS, rppd and cap_cmim.
 
 The circuit moves the architecture of "A Design of NB-IoT Dual Band CMOS Low Noise Amplifier with Variable Gain" (J. Koo, Chonbuk National University, 2018, sections 3.2 to 3.4) from 1.8 V to 1.2 V. At 1.2 V a self-biased inverter does not fit, because VTN plus VTP reaches 1.2 V slow and cold, so the NMOS gate is AC coupled and biased from a replica. A stacked NMOS and PMOS cascode does not fit either, so the VGA is an NMOS cascode with an rppd load.
 
@@ -8,72 +8,105 @@ The circuit moves the architecture of "A Design of NB-IoT Dual Band CMOS Low Noi
              vdd
               |
 rf_in --Cin--+-- lna_core ---- lna_out --Cc--> vga_core ---- rf_out --> mixer input
- 50 ohm      |   inverter, aux, RF   |           ^ vcas  ^ vsteer
-             +-- Cn, Ca, bias, RL, dampers       |       |
+ 50 ohm      |   inverter, aux,  |               ^ vcas  ^ vsteer
+             |   RF, RISO        RL              |       |
+             +-- Cn, Ca, bias replicas           |       |
                       ^ ilna, iaux               |       |
-cgm_ref ---- mirror outputs ---------------> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
+cgm_ref ---- ilna, iaux, ivga, ilad -------> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
 ```
+
+## Design
+
+- LNA: NMOS 168u and PMOS 200u at 4.2 mA, RF 400 ohm, and a 25 ohm rppd (RISO) between the drains and the core's output, outside the feedback loop. RISO raises the output port's resistance, which holds Rollett K above 1.4 with no shunt damper in band. RL (1.3 kohm to a 10 pF AC ground) sets the LNA gain. The aux (12u) shares the main NMOS's diffusion.
+- VGA: M1 134u with 20 ohm degeneration, M2 120u, M3 600u and RD 228 ohm. Its current holds I(M1) RD at about 0.38 V at every corner. vcas comes from a flipped voltage follower that balances the margins of M1 and M2, and the tap string and code 0 hang from that one node.
+- Ladder: a 2u rppd string at 20 uA with taps 30 to 225 mV below vcas. vsteer is slew-limited by 25 kohm into 4.6 pF, and the tap drivers break before they make.
+- Reference: a weak-inversion beta multiplier (PTAT/R) with its start-up and a VGS/R loop. Each output sums the two in its own finger ratio: ivga on the I RD law, ilna holding the LNA's gm cold and clamped hot, ilad with tap drops on V0 (0.6 + 0.4 T/300 K).
+
+The design review and its covering runs are in doc/design_review.rst, the failures met on the way in doc/failures.md.
 
 ## Results
 
-All figures are from the schematic (lna_core is not drawn yet) and come from one whole run, `signoff run signoff/ducvga.toml`, on the commit that carries this table. Its verdict is SIGNOFF OPEN: every row that fails stands in signoff/pending with its reason.
+The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 841cc15, verdict SIGNOFF OPEN. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, so every chain figure below is on the extracted core. The only open rows are the model's and the decoder's, which are not built yet and stand in signoff/pending.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Chain transient gain, 900 MHz, code 7 (dB) | at least 15 | 20.80 | 18.92 | 18.29 | 20.63 | met |
-| Voltage gain, both bands, code 7 (dB) | at least 15 | 17.48 | 15.82 | 13.89 | 17.87 | open at ss_cold |
-| Noise figure, both bands, code 7 (dB) | at most 4.5 | 4.40 | 5.44 | 4.63 | 3.56 | open at ss_hot, ss_cold |
-| S11, both bands, code 7 (dB) | at most -7 | -10.30 | -9.67 | -8.67 | -11.63 | met |
-| Gain range, 900 MHz (dB) | at least 12 | 14.29 | 14.15 | 13.89 | 14.44 | met |
-| Gain range, 1.9 GHz (dB) | at least 12 | 13.70 | 13.56 | 13.21 | 13.95 | met |
-| Smallest step (dB) | at least 1 | 1.69 | 1.86 | 1.74 | 1.95 | met |
-| Largest step (dB) | at most 3 | 2.09 | 2.22 | 2.03 | 2.31 | met |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 1.14 | 1.31 | 1.26 | 1.06 | met |
-| Rollett abs(delta) | at most 1 | 0.44 | 0.42 | 0.47 | 0.47 | met |
-| Reference current after start-up (uA) | at least 10 | 50.0 | 61.1 | 32.5 | 46.9 | met |
-| Total supply power (mW) | at most 8 | 6.14 | | | | met |
-| Chain IIP3, model (dBm) | at least -15 | | | | | not built |
-| Model against transistors (dB) | at most 1 | | | | | not built |
-| LNA IIP3 gained by the aux (dB), stretch | at least 6 | 0.00 | | | | missed |
-| S11, stretch (dB) | at most -10 | -10.30 | -9.67 | -8.67 | -11.63 | missed at ss_hot, ss_cold |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|---|
+| Chain transient gain, 900 MHz, code 7 (dB) | at least 15 | 23.28 | 21.63 | 24.16 | 24.15 | 21.65 | met |
+| Voltage gain, both bands, code 7 (dB) | at least 15 | 19.23 | 17.83 | 19.55 | 20.81 | 17.78 | met |
+| Noise figure, both bands, code 7 (dB) | at most 4.5 | 3.56 | 4.34 | 2.91 | 2.74 | 4.30 | met |
+| S11, both bands, code 7 (dB) | at most -7 | -11.30 | -11.32 | -10.91 | -10.98 | -11.17 | met |
+| Gain range, 900 MHz (dB) | at least 12 | 15.42 | 15.35 | 15.36 | 15.40 | 15.33 | met |
+| Gain range, 1.9 GHz (dB) | at least 12 | 14.76 | 14.70 | 14.71 | 14.86 | 14.67 | met |
+| Smallest step (dB) | at least 1 | 1.85 | 1.90 | 1.35 | 1.96 | 1.81 | met |
+| Largest step (dB) | at most 3 | 2.37 | 2.36 | 2.44 | 2.55 | 2.44 | met |
+| Gain range under mismatch, 900 / 1900 MHz (dB) | at least 12 | 15.21 / 14.54 | 15.13 / 14.46 | 15.12 / 14.46 | 15.20 / 14.66 | 15.11 / 14.44 | met |
+| Steps under mismatch (dB) | 1 to 3 | 1.66 to 2.43 | 1.73 to 2.43 | 1.16 to 2.53 | 1.92 to 2.84 | 1.77 to 2.68 | met |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 1.40 | 1.47 | 1.40 | 1.40 | 1.43 | met |
+| Rollett abs(delta) | at most 1 | 0.41 | 0.44 | 0.45 | 0.35 | 0.44 | met |
+| Reference current after start-up, smallest branch (uA) | at least 10 | 19.2 | 22.8 | 12.7 | 17.7 | 16.8 | met |
+| Total supply power (mW) | at most 8 | 7.36 | | | | | met |
+| Chain IIP3, model (dBm) | at least -15 | | | | | | not built |
+| Model against transistors (dB) | at most 1 | | | | | | not built |
+| Decoder bench, reset test and flow | | | | | | | not built |
+| LNA IIP3 gained by the aux (dB), stretch | at least 6 | -0.004 | | | | | missed |
+| S11, stretch (dB) | at most -10 | -11.30 | -11.32 | -10.91 | -10.98 | -11.17 | met |
 
-Under mismatch (16 fixed-seed samples at each corner) the gain range is at least 13.38 dB at 900 MHz and 12.69 dB at 1.9 GHz, and every step lies between 1.25 and 2.80 dB. The decoder's logic bench, reset test and flow rows are not built yet.
+Mismatch is 16 fixed-seed samples at each corner. The configuration adds four rows of the design's own, met in the same run at every corner:
 
-The benches also print figures that are no rows, here from the same run at tt. The ac bench gives the LNA's own gain as 12.8 to 14.7 dB over both bands and the smallest VDS minus VDSsat of the LNA NMOS, M1 and M2 as 118 mV (M1; the codes bench, at its code-7 operating point, gives 116 mV). The lna_ip3 bench gives the LNA alone an IIP3 of 0.66 dBm with the aux biased.
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 129.9 | ss_hot (M1) |
+| Chain IIP3 on transistors, -45 dBm per tone, slope checked to -35 dBm (dBm) | at least -13 | -11.69 | ss_cold |
+| Code-change settling to 0.5 dB, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 853 | ss_cold, 7 to 3 |
+| Gain excursion beyond the two end gains (dB) | at most 0.5 | 0.067 | ff_cold, 0 to 7 |
+
+The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.9 dB at 729 MHz and 13.9 to 15.8 dB at 2.17 GHz, and the chain droops 3.5 to 5.0 dB between them. The IM3 slope of the chain two-tone is 2.99 to 3.06 dB/dB. The power bench meters each block at tt: LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA. The lna_ip3 bench gives the LNA alone an IIP3 of 1.38 dBm at tt.
+
+Records made outside CI, each by its make target on the same circuits:
+
+- `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted. Every row is met at each of them; the closest are NF 4.41 dB (ff, 1.08 V, 85 C, wcs rppd) and the smallest step 1.41 dB (sf, 1.08 V, -40 C, wcs).
+- `make noise-budget` (doc/noise_budget.md): the noise terms at ss_hot and 2.17 GHz, lna_core extracted.
+- `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.png): the LNA IIP3 against the aux gate bias at tt, schematic.
+
+## Layout
+
+lna_core is drawn by layout/lna_core.tcl in Magic from the kit's generators: the main NMOS row with the aux fingers at its end, sharing source and drain diffusion, the PMOS fingers in one row, and RF and RISO beside the drains, with guard rings as substrate and well ties. `signoff run signoff/lna_core.toml` passes DRC and LVS, extracts the core and holds its K row (1.40 or more at the five corners), and catches the planted layout fault. The core measures 55.36 x 10.40 um (576 um2, reported, not binding). scripts/layout_rules.py measures LU.b and the wide-line metal spacing on the built GDS in CI.
+
+![lna_core layout, generated by scripts/layout_png.py](doc/lna_core_layout.png)
 
 ## Sign-off
 
-The project needs `signoff`, the tested sign-off command installed on the machine. Only its last line SIGNOFF PASS means signed off; OPEN means that everything that fails is listed in signoff/pending. signoff/ducvga.toml is the one configuration, of kind models. It includes signoff/ducvga.limits.toml, the locked limits, unchanged.
+The project needs `signoff`, the tested sign-off command installed on the machine. Only its last line SIGNOFF PASS means signed off; OPEN means that everything that fails is listed in signoff/pending. signoff/ducvga.toml, of kind models, holds the chain and includes signoff/ducvga.limits.toml, the locked limits, unchanged. signoff/lna_core.toml, of kind analog, holds the drawn core and includes signoff/lna_core.limits.toml.
 
 ## Commands
 
-Build the netlists and print the typical-corner figure of every bench:
+Build the netlists and the core's GDS, and print the typical-corner figure of every bench:
 
 ```
 make typical
 ```
 
-Run the tests, that is the measurement package's pytest suite and then `signoff run` whole on each configuration in signoff/:
+Run the tests, that is the measurement package's and the layout rules' pytest suite, the layout rules on the built GDS, and then `signoff run` whole on each configuration in signoff/:
 
 ```
 make check
 ```
 
-`.ci/run` installs pytest where it is missing and calls `make check`. The EDA tools (ngspice, xschem, Yosys, signoff) and the IHP kit are taken from the machine image.
+`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, signoff) and the IHP kit are taken from the machine image.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | xschem/ | one schematic and symbol per cell: ducvga, lna, lna_core, vga_core, steer_ladder, cgm_ref, and the code_decoder symbol |
+| layout/lna_core.tcl | the Magic script that draws lna_core |
 | rtl/code_decoder.sv | the decoder, the only source of its netlist |
-| scripts/ | Yosys mapping of the decoder, its SPICE writer, and the symbol writer that made the box symbols (their files say so) |
-| benches/ | plain ngspice decks, one per bench, with the mixer-input load, the code drive and the operating-margin print |
-| ducvga_meas/ | Python measurement code run by the benches: S11, two-port S with Rollett K, NF from .noise, two-tone IIP3, code steps |
-| tests/ | pytest suite of the measurement code; tests/cases/ holds inputs written for it |
-| signoff/ | configuration, locked limits and the pending list |
-| doc/ | design review table and design failure notes |
+| scripts/ | Yosys mapping of the decoder and its SPICE writer, the symbol writer, the EXTBlock fix-up of the GDS, the layout rules, the layout picture, and the record targets (crossings, noise budget, aux sweep) |
+| benches/ | plain ngspice decks, one per bench, with the mixer-input load and the code drive |
+| ducvga_meas/ | Python measurement code run by the benches: S11, two-port S with Rollett K, NF from .noise, two-tone IIP3 with the slope check, code steps and code-change settling |
+| tests/ | pytest suite; tests/cases/ holds inputs written for it, tests/faults/ the planted faults |
+| signoff/ | configurations, locked limits and the pending list |
+| doc/ | design review, failure notes, generated records and the layout picture |
 
 ## CI
 
-`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 84 s: about 2 s of pytest, a few seconds of netlisting and 80 s of bench simulation over the four corners and the mismatch samples.
+`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took CI_TIME_PENDING.
