@@ -68,7 +68,7 @@ layout-rules: $(GDS)/lna_core.gds
 layout-png: $(GDS)/lna_core.gds
 	$(PYTHON) scripts/layout_png.py $< doc/lna_core_layout.png --kit $(KIT) --width 1200 --height 320
 
-BENCHES := ac noise codes stability startup power function lna_ip3
+BENCHES := ac noise codes stability startup power function lna_ip3 chain_ip3 code_change
 
 # Typical-corner figures of every bench, for work on the design
 typical: netlist
