@@ -112,8 +112,7 @@ tran 10p 100n 0 10p
         matplotlib.use("Agg")
         import matplotlib.pyplot as plt
     except ImportError:
-        print("matplotlib is not installed, so no plot was written")
-        return
+        raise SystemExit(f"matplotlib is not installed, so {args.plot} was not written (pip install matplotlib)")
     swept = rows[:len(BIASES)]
     figure, axis = plt.subplots(figsize=(4.5, 3.0), dpi=120)
     axis.plot([r[1] for r in swept], [r[4] for r in swept], "o-", label="swept gate voltage")

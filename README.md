@@ -91,7 +91,7 @@ Run the tests, that is the measurement package's and the layout rules' pytest su
 make check
 ```
 
-`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, signoff) and the IHP kit are taken from the machine image.
+`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. The record targets run outside CI, and `make aux-sweep` needs matplotlib for its plot. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, signoff) and the IHP kit are taken from the machine image.
 
 ## Layout of the repository
 
