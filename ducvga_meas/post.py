@@ -107,17 +107,18 @@ def function(args):
     return [("gain_db", float(sparams.db20(amp_mix / amp_in))), ("in_mv", amp_in * 1e3)]
 
 
+def two_level(names, args):
+    """Two-tone IIP3 at the higher and the lower level and the IM3 slope, from two record files."""
+    records = [wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False) for name in names]
+    return twotone.two_level_iip3(records[0], records[1], args.f1, args.f2, args.window)
+
+
 def lna_ip3(args):
     figures = {}
     for state in ("on", "off"):
-        records = []
-        for level in IP3_LEVELS:
-            name = f"ip3_{state}_{level}.dat"
-            time, vsrc, vout = wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False)
-            records.append((time, vsrc, vout))
         try:
-            _, figures[state], figures[f"slope_{state}"] = twotone.two_level_iip3(
-                records[0], records[1], args.f1, args.f2, args.window)
+            _, figures[state], figures[f"slope_{state}"] = two_level(
+                [f"ip3_{state}_{level}.dat" for level in IP3_LEVELS], args)
         except MeasError as error:
             raise MeasError(f"ip3_{state}: {error}") from None
     return [("iip3_on_dbm", figures["on"]), ("iip3_off_dbm", figures["off"]),
@@ -126,12 +127,8 @@ def lna_ip3(args):
 
 
 def chain_ip3(args):
-    records = []
-    for level in ("high", "low"):
-        name = f"chain_ip3_{level}.dat"
-        records.append(wrdata.load(data_file(name), "time", ["vsrc", "vout"], complex_values=False))
     try:
-        high, low, slope = twotone.two_level_iip3(records[0], records[1], args.f1, args.f2, args.window)
+        high, low, slope = two_level(["chain_ip3_high.dat", "chain_ip3_low.dat"], args)
     except MeasError as error:
         raise MeasError(f"chain_ip3: {error}") from None
     return [("iip3_dbm", low), ("iip3_high_dbm", high), ("im3_slope", slope)]
