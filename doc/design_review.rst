@@ -93,7 +93,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - The aux moves the LNA IIP3 by 0.003 dB: the pair's output and cross terms are 160 times its gate term.
      - stretch row aux_ip3
      - None. The aux is kept small (12u, a few uA), and the sweep documents it.
-     - ``make aux-sweep`` at tt: IIP3 1.01 to 1.04 dBm from aux off to 36 uA, largest change -0.021 dB. lna_ip3: aux_gain_db -0.004 dB.
+     - ``make aux-sweep`` at tt: IIP3 0.99 to 1.01 dBm from aux off to 36 uA (-45 dBm per tone, slope checked to -35 dBm), largest change -0.021 dB. lna_ip3: aux_gain_db -0.004 dB.
    * - C10
      - A 0.5 ns skew of the top code bit passes through code 7 for about 100 ns on a 4 to 3 change.
      - application

@@ -14,20 +14,19 @@ from ducvga_meas import twotone, wrdata  # noqa: E402
 
 F1, F2 = 900e6, 950e6
 WINDOW = 40e-9
-TONE_DBM = -35.0
+TONES_DBM = (-35.0, -45.0)  # the lower level gives the figure, the pair gives the IM3 slope
 BIASES = [0.0, 0.20, 0.25, 0.30, 0.35, 0.40, 0.45]  # V at the aux gate; 0 V is the aux off
 
 
-def copy(index, drive):
+def copy(k, drive, tone):
     """One LNA on its own reference, with the aux bias pin driven by drive (a source line's value)."""
-    k = index
     return f"""
 xref{k} ilna{k} iauxr{k} ivga{k} ilad{k} vdd 0 cgm_ref
 xloads{k} ivga{k} ilad{k} 0 reference_loads
 XMauxr{k} iauxr{k} iauxr{k} 0 0 sg13_lv_nmos w=120u l=0.13u ng=40 m=1
 {drive.format(k=k)}
-Vta{k} ta{k} 0 dc 0 sin(0 {{tone}} {F1:g} 0 0 0)
-Vtb{k} src{k} ta{k} dc 0 sin(0 {{tone}} {F2:g} 0 0 0)
+Vta{k} ta{k} 0 dc 0 sin(0 {tone:.6g} {F1:g} 0 0 0)
+Vtb{k} src{k} ta{k} dc 0 sin(0 {tone:.6g} {F2:g} 0 0 0)
 Rp{k} src{k} in{k} 50
 xlna{k} in{k} out{k} ilna{k} iaux{k} vdd 0 lna
 XCl{k} out{k} 0 cap_cmim w=11.5e-6 l=11.5e-6 m=1
@@ -44,12 +43,15 @@ def main():
 
     # DECK
     # The last copy takes the bias that the aux replica sets from its 20 uA at tt.
-    tone = np.sqrt(8 * 50 * 10 ** (TONE_DBM / 10) * 1e-3)
+    # One copy per bias point and level: copy k + count * level
+    tones = [np.sqrt(8 * 50 * 10 ** (dbm / 10) * 1e-3) for dbm in TONES_DBM]
     points = [(f"{bias:.2f} V", f"Vaux{{k}} iaux{{k}} 0 dc {bias}") for bias in BIASES]
     points.append(("replica, 20 uA", "Iaux{k} vdd iaux{k} dc 20u"))
-    body = "".join(copy(index, drive) for index, (_, drive) in enumerate(points))
+    count = len(points)
+    copies = [(k + count * level, drive, tone) for level, tone in enumerate(tones) for k, (_, drive) in enumerate(points)]
+    body = "".join(copy(*entry) for entry in copies)
     saves = "\n".join(
-        f"let vsrc = v(src{k})\nlet vout = v(out{k})\nwrdata ip3_{k}.dat vsrc vout" for k in range(len(points)))
+        f"let vsrc = v(src{k})\nlet vout = v(out{k})\nwrdata ip3_{k}.dat vsrc vout" for k, _, _ in copies)
     probes = " ".join(
         f"@n.xlna{k}.xcore.xma.nsg13_lv_nmos[ids] @n.xlna{k}.xcore.xma.nsg13_lv_nmos[gm] v(xlna{k}.ga)"
         for k in range(len(points)))
@@ -57,7 +59,7 @@ def main():
             + f".include {kit_deck.ROOT}/build/netlist/lna.spice\n"
             + f".include {kit_deck.ROOT}/build/netlist/cgm_ref.spice\n"
             + f".include {kit_deck.ROOT}/benches/fixture.inc\n"
-            + f".param tone={tone:.6g}\nVdd vdd 0 {{vdd}}\n" + body + f"""
+            + "Vdd vdd 0 {vdd}\n" + body + f"""
 .control
 set num_threads=1
 set wr_vecnames
@@ -80,8 +82,9 @@ tran 10p 100n 0 10p
             values[name.strip()] = float(value)
     rows = []
     for k, (label, _) in enumerate(points):
-        time, vsrc, vout = wrdata.load(work / f"ip3_{k}.dat", "time", ["vsrc", "vout"], complex_values=False)
-        iip3 = twotone.two_tone_iip3(time, vsrc, vout, F1, F2, WINDOW)
+        records = [wrdata.load(work / f"ip3_{k + count * level}.dat", "time", ["vsrc", "vout"], complex_values=False)
+                   for level in range(len(tones))]
+        _, iip3, _ = twotone.two_level_iip3(records[0], records[1], F1, F2, WINDOW)
         current = values[f"@n.xlna{k}.xcore.xma.nsg13_lv_nmos[ids]"]
         gm = values[f"@n.xlna{k}.xcore.xma.nsg13_lv_nmos[gm]"]
         gate = values[f"v(xlna{k}.ga)"]
@@ -94,8 +97,9 @@ tran 10p 100n 0 10p
         "# LNA IIP3 against the aux gate bias",
         "",
         f"Schematic LNA at {args.corner}, with ilna from the reference and lna_out loaded by the 0.2 pF stand-in "
-        f"for the VGA input. Two tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz, {TONE_DBM:g} dBm available each "
-        f"from a 50 ohm source, read over the last {WINDOW * 1e9:g} ns of a 100 ns transient.",
+        f"for the VGA input. Two tones at {F1 / 1e6:g} and {F2 / 1e6:g} MHz from a 50 ohm source, "
+        f"{TONES_DBM[1]:g} dBm available each for the figure and {TONES_DBM[0]:g} dBm for the IM3 slope check "
+        f"(3 +- 0.15 dB/dB), read over the last {WINDOW * 1e9:g} ns of a 100 ns transient.",
         "",
         "| Aux gate drive | Gate voltage | Aux current | Aux gm | IIP3 | Change from aux off |",
         "|---|---|---|---|---|---|",

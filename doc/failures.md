@@ -40,7 +40,7 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - Still open: the PMOS overdrive is 0.24 V at tt against the 0.17 V that the plan asks of the pair. Reaching it needs about 400u of PMOS, which breaks the 1 pF budget at g and takes S11 within 0.65 dB of its limit. The headroom that the overdrive rule protects is met, with 155 mV or more of NMOS margin at every corner.
 
 ## Auxiliary transistor does not raise the LNA IIP3
-- Seen: the aux moves the LNA IIP3 by 0.004 dB at tt on the first cut, and by -0.021 dB at most over a sweep of its gate bias from off to 0.45 V (36 uA) on the resized core (`make aux-sweep`, doc/aux_sweep.md, -35 dBm per tone).
+- Seen: the aux moves the LNA IIP3 by 0.004 dB at tt on the first cut, and by -0.021 dB at most over a sweep of its gate bias from off to 0.45 V (36 uA) on the resized core (`make aux-sweep`, doc/aux_sweep.md, -45 dBm per tone with the slope checked to -35 dBm).
 - Cause: the NMOS and PMOS gate g3 terms add, and it is their g2 that cancels. At about 5.5x voltage gain the pair's output-voltage and cross terms are about 160 times its gate term, and the aux's own drain swing cancels about 90 % of its own gate g3. With the output held at AC ground the same aux does cancel the gate term (+5.8 dB), so the technique works on the term that it addresses, and that term does not set this LNA's IIP3.
 - Attempts on the first cut: 10u at 2.7 uA (+0.004 dB); 10u to 100u at up to 300 uA (no gain, down to -0.15 dB); 300u at 60 uA in deep weak inversion (+0.016 dB for the aux itself, while its capacitance took S11 to -7.4 dB, NF to 5.0 dB and K to 0.82).
 - Fix: none. The aux is kept small (12u at a few uA) so that it costs no gain, NF or S11, and the aux_ip3 stretch row stays unmet.
