@@ -109,4 +109,4 @@ make check
 
 ## CI
 
-`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 463 s on commit 1df08ec: about 7 s of pytest, a few seconds to netlist, draw and check the core, 436 s for the chain's rows and 9 s for its fault, and 9 s for the core's configuration. That run reproduced every figure of the results table to the last printed digit.
+`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 415 s on commit 7bcdf30 (463 s on 1df08ec): about 7 s of pytest, a few seconds to netlist, draw and check the core, about 6.5 minutes for the chain's configuration with its fault, and 9 s for the core's configuration. Both runs reproduced every figure of the results table to the last printed digit.
