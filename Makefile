@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings
+.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow
 
 all: netlist layout
 
@@ -46,6 +46,19 @@ $(NETLIST)/code_decoder.spice: $(DECODER)/code_decoder.json scripts/code_decoder
 
 $(NETLIST):
 	mkdir -p $@
+
+# LOGIC
+# The decoder's Icarus benches on the RTL and the gate netlist, and its stock ORFS flow.
+# The signoff benches logic and flow run these two targets.
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+logic: decoder
+	$(PYTHON) -m ducvga_meas.logic --kit $(KIT)
+
+flow:
+	sh flow/run.sh
+	$(PYTHON) -m ducvga_meas.flow build/flow
 
 # LAYOUT
 # Magic draws lna_core from its script, and the GDS gets the EXTBlock that Magic leaves off rppd.
