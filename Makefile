@@ -84,7 +84,7 @@ crossings: netlist layout
 	$(PYTHON) scripts/crossings.py --out doc/crossings.md
 
 aux-sweep: netlist
-	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --plot doc/aux_sweep.png
+	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --csv doc/aux_sweep.csv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -3,6 +3,8 @@
 
 Schematic LNA at tt, with ilna from the reference and lna_out loaded by the 0.2 pF stand-in for the VGA input. Two tones at 900 and 950 MHz from a 50 ohm source, -45 dBm available each for the figure and -35 dBm for the IM3 slope check (3 +- 0.15 dB/dB), read over the last 40 ns of a 100 ns transient.
 
+The same points are kept unrounded in doc/aux_sweep.csv, from which scripts/datasheet_plots.py draws the plot.
+
 | Aux gate drive | Gate voltage | Aux current | Aux gm | IIP3 | Change from aux off |
 |---|---|---|---|---|---|
 | 0.00 V | 0.000 V | 0.00 uA | 0.000 mS | 1.01 dBm | +0.000 dB |
