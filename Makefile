@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings
+.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings datasheet-plots
 
 all: netlist layout
 
@@ -85,6 +85,14 @@ crossings: netlist layout
 
 aux-sweep: netlist
 	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --csv doc/aux_sweep.csv
+
+# DATASHEET
+# The PNGs are drawn from the records as they stand and never rerun them, so a missing record
+# stops the target with its name.
+SIGNOFF_RUN := build/signoff/ducvga
+
+datasheet-plots:
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUN) --model-sweep doc/model_sweep.csv --aux-sweep doc/aux_sweep.csv --out doc/datasheet
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
