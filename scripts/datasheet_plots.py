@@ -487,13 +487,17 @@ class CodeGain:
     from_run = True
 
     def load(self, context):
-        return {corner: code_gains(bench_folder(context.run, "codes", corner)) for corner in context.corners}
+        gains = {corner: code_gains(bench_folder(context.run, "codes", corner)) for corner in context.corners}
+        return gains, spec_limit(context.rows, "gain", "min")
 
-    def draw(self, plt, gains, context, path):
+    def draw(self, plt, data, context, path):
+        gains, gain_min = data
+        top = CODES[-1]
         figure, axes = plt.subplots(1, len(CODE_FREQS), figsize=SIZE_INCHES, dpi=DPI, sharey=True)
         for axis, (_, label) in zip(axes, CODE_FREQS):
             for index, (corner, corner_gains) in enumerate(gains.items()):
                 axis.plot(CODES, corner_gains[label], "o-", ms=3.5, color=corner_color(index), lw=1.2, label=corner)
+            axis.hlines(gain_min, top - 0.4, top + 0.4, colors="tab:red", lw=2, label=f"code {top} limit {gain_min:g} dB")
             axis.set_xticks(list(CODES))
             axis.set_xlabel("code")
             axis.set_title(f"Gain per code at {frequency_title(label)}")
