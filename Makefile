@@ -12,9 +12,9 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots
+.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model
 
-all: netlist layout
+all: netlist layout model
 
 netlist: $(ANALOG_NETLISTS) decoder
 
@@ -60,6 +60,16 @@ flow:
 	sh flow/run.sh
 	$(PYTHON) -m ducvga_meas.flow build/flow
 
+# MODEL
+# OpenVAF builds for the host CPU unless told otherwise.
+OSDI := build/model/ducvga.osdi
+
+model: $(OSDI)
+
+$(OSDI): model/ducvga.va
+	mkdir -p $(dir $@)
+	openvaf --target_cpu generic $< -o $@
+
 # LAYOUT
 # Magic draws lna_core from its script, and the GDS gets the EXTBlock that Magic leaves off rppd.
 GDS := build/gds
@@ -81,7 +91,7 @@ layout-rules: $(GDS)/lna_core.gds
 layout-png: $(GDS)/lna_core.gds
 	$(PYTHON) scripts/layout_png.py $< doc/lna_core_layout.png --kit $(KIT) --width 1200 --height 320
 
-BENCHES := ac noise codes stability startup power function lna_ip3 chain_ip3 code_change
+BENCHES := ac noise codes stability startup power function lna_ip3 code_change model
 
 # Typical-corner figures of every bench, for work on the design
 typical: netlist
@@ -113,7 +123,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run whole, and any verdict but PASS or OPEN fails.
-signoff: netlist layout
+signoff: netlist layout model
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: test layout-rules signoff

@@ -24,3 +24,21 @@ XMvga ivga ivga vrep vss sg13_lv_nmos w=3.6u l=0.13u ng=2 m=1
 XRvga vrep vss vss rppd w=1e-6 l=2.515e-6 m=1 b=0
 XMlad ilad ilad vss vss sg13_lv_nmos w=8u l=2u ng=4 m=1
 .ends
+
+* LNA BIAS LOADS
+* Stand-ins for the LNA's bias replicas, where a bench runs the VGA without the LNA.
+.subckt lna_bias_loads ilna iaux vss
+XMlna ilna ilna vss vss sg13_lv_nmos w=2.08u l=0.13u ng=1 m=1
+XMaux iaux iaux vss vss sg13_lv_nmos w=120u l=0.13u ng=40 m=1
+.ends
+
+* VGA BLOCK
+* The VGA with its ladder, decoder and its own reference, at a static code.
+.subckt vga_block in out vdd vss code=7
+xref ilna iaux ivga ilad vdd vss cgm_ref
+xbias ilna iaux vss lna_bias_loads
+xvga in ivga vcas vsteer out vdd vss vga_core
+xlad ilad sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vcas vsteer vdd vss steer_ladder
+xdec code2 code1 code0 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss code_decoder
+xcode code2 code1 code0 vss code_drive code={code} level={vdd}
+.ends

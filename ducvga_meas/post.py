@@ -126,14 +126,6 @@ def lna_ip3(args):
             ("slope_on", figures["slope_on"]), ("slope_off", figures["slope_off"])]
 
 
-def chain_ip3(args):
-    try:
-        high, low, slope = two_level(["chain_ip3_high.dat", "chain_ip3_low.dat"], args)
-    except MeasError as error:
-        raise MeasError(f"chain_ip3: {error}") from None
-    return [("iip3_dbm", low), ("iip3_high_dbm", high), ("im3_slope", slope)]
-
-
 def code_change(args):
     time, vin, vmix = wrdata.load(data_file("code_change.dat"), "time", ["vin", "vmix"], complex_values=False)
     try:
@@ -177,11 +169,6 @@ def parser():
     two.add_argument("--f2", type=float, default=950e6)
     two.add_argument("--window", type=float, default=40e-9)
     two.set_defaults(run=lna_ip3)
-    chain = benches.add_parser("chain_ip3")
-    chain.add_argument("--f1", type=float, default=900e6)
-    chain.add_argument("--f2", type=float, default=950e6)
-    chain.add_argument("--window", type=float, default=40e-9)
-    chain.set_defaults(run=chain_ip3)
     change = benches.add_parser("code_change")
     change.add_argument("--freq", type=float, default=900e6)
     change.add_argument("--codes", default="7,0,7,3,4,3")

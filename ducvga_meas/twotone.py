@@ -47,6 +47,11 @@ def tone_amplitudes(time, signals, freqs, window, base_freq, points_per_period=P
     The window is trimmed to exactly the integer number of base_freq periods that it holds,
     and every frequency must fall on a bin of that window. Returns (len(signals), len(freqs)).
     """
+    return np.abs(tone_phasors(time, signals, freqs, window, base_freq, points_per_period))
+
+
+def tone_phasors(time, signals, freqs, window, base_freq, points_per_period=POINTS_PER_PERIOD):
+    """Complex peak amplitude of each signal at each frequency, phase taken at the window's start."""
     time = np.asarray(time, dtype=float)
     freqs = np.asarray(freqs, dtype=float)
     window = integer_cycles(base_freq, window) / base_freq
@@ -79,7 +84,7 @@ def tone_amplitudes(time, signals, freqs, window, base_freq, points_per_period=P
     offset = np.arange(count) * (window / count)
     samples = resample(time, signals, start + offset)
     phase = np.exp(-2j * np.pi * np.outer(offset, freqs))
-    return 2 / count * np.abs(samples @ phase)
+    return 2 / count * (samples @ phase)
 
 
 def available_power_dbm(emf_amplitude, rs=50.0):

@@ -1,5 +1,5 @@
-* ducvga chain_ip3: chain two-tone IIP3 at code 7, 900 and 950 MHz, at -35 and -45 dBm per tone
-.include $ROOT/build/netlist/ducvga.spice
+* ducvga model: the transistor chain two-tone at code 7, 900 and 950 MHz, at -35 and -45 dBm per tone
+.include corner.spice
 .include $ROOT/benches/fixture.inc
 
 * -35 dBm available from 50 ohm is 11.25 mV of EMF per tone, -45 dBm is 3.557 mV.
@@ -26,12 +26,17 @@ xcodel codel2 codel1 codel0 0 code_drive code=7 level={vdd}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5p 60n 19n 5p
+save srch inh xduth.lna_out mixh srcl inl xdutl.lna_out mixl
+tran 10p 60n 19n 10p
 let vsrc = v(srch)
-let vout = v(mixh)
-wrdata chain_ip3_high.dat vsrc vout
+let vin = v(inh)
+let vlna = v(xduth.lna_out)
+let vmix = v(mixh)
+wrdata chain_tones_high.dat vsrc vin vlna vmix
 let vsrc = v(srcl)
-let vout = v(mixl)
-wrdata chain_ip3_low.dat vsrc vout
+let vin = v(inl)
+let vlna = v(xdutl.lna_out)
+let vmix = v(mixl)
+wrdata chain_tones_low.dat vsrc vin vlna vmix
 .endc
 .end
