@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model
+.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model model-sweep
 
 all: netlist layout model
 
@@ -105,6 +105,15 @@ noise-budget: netlist layout
 
 crossings: netlist layout
 	$(PYTHON) scripts/crossings.py --out doc/crossings.md
+
+# The model bench runs at the five corners, and the sweep then runs its cards.
+# MODEL_CARDS=build/signoff/ducvga takes the cards of the last whole run instead.
+MODEL_CARDS ?=
+
+model-sweep: netlist layout model
+	if [ -z "$(MODEL_CARDS)" ]; then signoff sim signoff/ducvga.toml model -j 5 --out build/model_sweep/signoff; fi
+	$(PYTHON) scripts/model_sweep.py --cards $(or $(MODEL_CARDS),build/model_sweep/signoff) \
+	  --csv doc/model_sweep.csv --out doc/model_sweep.md
 
 aux-sweep: netlist
 	$(PYTHON) scripts/aux_sweep.py --corner tt --out doc/aux_sweep.md --csv doc/aux_sweep.csv

@@ -93,15 +93,23 @@ def tone_phasors(time, signals):
 
 
 def block_cubic(high, low, response):
-    """a3 from the lower level, checked by the IM3 slope to the higher one. high, low: (time, x, y)."""
+    """a3 from the lower level and the IM3 slope to the higher one. high, low: (time, x, y).
+
+    The slope is returned, not enforced, so that a circuit whose IM3 has left 3 dB/dB still gives
+    its figures; the slope rows of the configuration judge it.
+    """
     measured = [tone_phasors(record[0], record[1:]) for record in (high, low)]
     slope = twotone.im3_slope(np.abs(measured[0][0]), np.abs(measured[0][1][2:]),
                               np.abs(measured[1][0]), np.abs(measured[1][1][2:]))
-    if abs(slope - twotone.SLOPE) > twotone.SLOPE_TOLERANCE:
-        raise MeasError(f"IM3 rises {slope:.3f} dB/dB between the two levels, not {twotone.SLOPE:g} "
-                        f"within {twotone.SLOPE_TOLERANCE:g}")
     a3, phase = modelfit.cubic_from_tones(measured[1][0], measured[1][1], F1, F2, response)
     return a3, phase, slope
+
+
+def chain_iip3(high, low):
+    """Chain IIP3 from the lower level and the IM3 slope, from (time, vsrc, vout) records."""
+    measured = [twotone.two_tone_amplitudes(*record, F1, F2, WINDOW) for record in (high, low)]
+    slope = twotone.im3_slope(measured[0][0], measured[0][2], measured[1][0], measured[1][2])
+    return twotone.iip3_dbm(*measured[1], RS), slope
 
 
 # BLOCK FITS
@@ -197,16 +205,16 @@ def bench(folder, temp_c):
         lna_a3, lna_phase, lna_slope = block_cubic(*[(t, vin, vlna) for t, _, vin, vlna, _ in chain], lna["response"])
     except MeasError as error:
         raise MeasError(f"LNA two-tone: {error}") from None
-    vga_a3, vga_phase, vga_slope = {}, {}, {}
-    for code in CODES:
-        records = [load_tran(folder, f"vga_tones_{level}_{code}.dat", ["vin", "vmix"]) for level in ("high", "low")]
-        try:
-            vga_a3[code], vga_phase[code], vga_slope[code] = block_cubic(*records, vga["responses"][code])
-        except MeasError as error:
-            raise MeasError(f"VGA two-tone at code {code}: {error}") from None
+    # The short two-tone is taken at code 7 alone. The other codes take M1's cubic referred to the
+    # VGA input, a3 a1[code] / a1[7], which the per-code two-tones of make model-sweep replace.
+    records = [load_tran(folder, f"vga_tones_{level}_7.dat", ["vin", "vmix"]) for level in ("high", "low")]
+    try:
+        vga_a3_7, vga_phase, vga_slope = block_cubic(*records, vga["responses"][7])
+    except MeasError as error:
+        raise MeasError(f"VGA two-tone at code 7: {error}") from None
+    vga_a3 = {code: vga_a3_7 * vga["responses"][code].a1 / vga["responses"][7].a1 for code in CODES}
 
-    _, transistor_iip3, transistor_slope = twotone.two_level_iip3(
-        *[(t, vsrc, vmix) for t, vsrc, _, _, vmix in chain], F1, F2, WINDOW)
+    transistor_iip3, transistor_slope = chain_iip3(*[(t, vsrc, vmix) for t, vsrc, _, _, vmix in chain])
 
     # VERILOG-A MODEL
     (folder / "model.spice").write_text(model_cards(lna, vga, lna_a3, vga_a3))
@@ -219,7 +227,7 @@ def bench(folder, temp_c):
         transistor, model = gains_at(freq, vin, vmix), gains_at(mfreq, min_, mout)
         errors[code] = {label: model[label] - transistor[label] for label in transistor}
     model_tones = [load_tran(folder, f"model_tones_{level}.dat", ["vsrc", "vout"]) for level in ("high", "low")]
-    _, model_iip3, model_slope = twotone.two_level_iip3(*model_tones, F1, F2, WINDOW)
+    model_iip3, model_slope = chain_iip3(*model_tones)
 
     figures += [
         ("gain_error_db", max(abs(value) for value in errors[7].values())),
@@ -227,6 +235,8 @@ def bench(folder, temp_c):
         ("iip3_transistors_dbm", transistor_iip3),
         ("iip3_error_db", model_iip3 - transistor_iip3),
         ("im3_slope", model_slope),
+        ("im3_slope_min", min(model_slope, transistor_slope, lna_slope, vga_slope)),
+        ("im3_slope_max", max(model_slope, transistor_slope, lna_slope, vga_slope)),
     ]
     for code in CODES:
         figures += [(f"gain_error_{label}_db_c{code}", errors[code][label]) for _, label in GAIN_FREQS]
@@ -250,16 +260,15 @@ def bench(folder, temp_c):
         ("lna_en_nv", lna["en"] * 1e9), ("lna_fn_ghz", lna["fn"] / 1e9), ("lna_fit_error_db", lna["fit_error_db"]),
         ("lna_zout_ohm", lna["rsrc"]), ("lna_zout_pf", lna["csrc"] * 1e12),
         ("vga_rin_kohm", vga["rin"] / 1e3), ("vga_cin_pf", vga["cin"] * 1e12),
+        ("vga_a3", vga_a3_7), ("vga_a3_phase_deg", vga_phase), ("vga_im3_slope", vga_slope),
+        ("vga_iip3_mv", 1e3 * modelfit.iip3_amplitude(vga["responses"][7].a1, vga_a3_7)),
         ("vga_en_nv", vga["en"] * 1e9), ("vga_fn_ghz", vga["fn"] / 1e9), ("vga_fit_error_db", vga["fit_error_db"]),
         ("transistor_im3_slope", transistor_slope),
     ]
     for code in CODES:
         fit = vga["responses"][code]
         figures += [(f"vga_a1_c{code}", fit.a1), (f"vga_fh_mhz_c{code}", fit.fh / 1e6),
-                    (f"vga_f0_ghz_c{code}", fit.f0 / 1e9), (f"vga_q_c{code}", fit.q),
-                    (f"vga_a3_c{code}", vga_a3[code]), (f"vga_a3_phase_deg_c{code}", vga_phase[code]),
-                    (f"vga_im3_slope_c{code}", vga_slope[code]),
-                    (f"vga_iip3_mv_c{code}", 1e3 * modelfit.iip3_amplitude(fit.a1, vga_a3[code]))]
+                    (f"vga_f0_ghz_c{code}", fit.f0 / 1e9), (f"vga_q_c{code}", fit.q)]
     return figures
 
 

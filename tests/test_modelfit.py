@@ -97,12 +97,24 @@ def test_cubic_and_its_sign_come_back_from_two_tones(a3):
     assert abs(phase) == pytest.approx(0.0 if a3 / response.a1 > 0 else 180.0, abs=0.5)
 
 
-def test_cubic_is_refused_where_the_fifth_order_bends_the_slope():
+def test_slope_shows_where_the_fifth_order_bends_it():
     response = modelfit.Response(-2.15, 56e6, 4.0e9, 0.5)
     high = two_tone_record(0.3, response.a1, -5.45, response, a5=300.0)
     low = two_tone_record(0.095, response.a1, -5.45, response, a5=300.0)
-    with pytest.raises(MeasError, match="dB/dB"):
-        model.block_cubic(high, low, response)
+    _, _, slope = model.block_cubic(high, low, response)
+    assert abs(slope - 3.0) > 0.15
+
+
+def test_chain_intercept_of_a_known_cubic():
+    # a1 = 5, a3 = -20 on the EMF: A_IIP3 = sqrt(4/3 a1/a3) = 0.577 V, +5.2 dBm available from 50 ohm.
+    response = modelfit.Response(5.0, 1e3, 1e15, 0.5)
+    records = []
+    for amplitude in (11.247e-3, 3.5566e-3):
+        time, x, y = two_tone_record(amplitude, 5.0, -20.0, response)
+        records.append((time, x, y))
+    iip3, slope = model.chain_iip3(*records)
+    assert iip3 == pytest.approx(10 * np.log10(4 / 3 * 5 / 20 / 400 / 1e-3), abs=0.02)
+    assert slope == pytest.approx(3.0, abs=0.01)
 
 
 def test_cubic_is_refused_without_distortion_above_the_floor():

@@ -1,4 +1,4 @@
-* ducvga model: the VGA alone two-tone per code, 900 and 950 MHz, at the chain's levels at its input
+* ducvga model: the VGA alone two-tone at code 7, 900 and 950 MHz, at the chain's levels at its input
 .include corner.spice
 .include source.spice
 .include $ROOT/benches/fixture.inc
@@ -18,34 +18,18 @@ xload out mix vss mixer_load
 
 xh7 inh7 mixh7 vdd 0 vga_tones tone={vga_high} code=7
 xl7 inl7 mixl7 vdd 0 vga_tones tone={vga_low} code=7
-xh6 inh6 mixh6 vdd 0 vga_tones tone={vga_high} code=6
-xl6 inl6 mixl6 vdd 0 vga_tones tone={vga_low} code=6
-xh5 inh5 mixh5 vdd 0 vga_tones tone={vga_high} code=5
-xl5 inl5 mixl5 vdd 0 vga_tones tone={vga_low} code=5
-xh4 inh4 mixh4 vdd 0 vga_tones tone={vga_high} code=4
-xl4 inl4 mixl4 vdd 0 vga_tones tone={vga_low} code=4
-xh3 inh3 mixh3 vdd 0 vga_tones tone={vga_high} code=3
-xl3 inl3 mixl3 vdd 0 vga_tones tone={vga_low} code=3
-xh2 inh2 mixh2 vdd 0 vga_tones tone={vga_high} code=2
-xl2 inl2 mixl2 vdd 0 vga_tones tone={vga_low} code=2
-xh1 inh1 mixh1 vdd 0 vga_tones tone={vga_high} code=1
-xl1 inl1 mixl1 vdd 0 vga_tones tone={vga_low} code=1
-xh0 inh0 mixh0 vdd 0 vga_tones tone={vga_high} code=0
-xl0 inl0 mixl0 vdd 0 vga_tones tone={vga_low} code=0
 
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save inh0 mixh0 inl0 mixl0 inh1 mixh1 inl1 mixl1 inh2 mixh2 inl2 mixl2 inh3 mixh3 inl3 mixl3 inh4 mixh4 inl4 mixl4 inh5 mixh5 inl5 mixl5 inh6 mixh6 inl6 mixl6 inh7 mixh7 inl7 mixl7
+save inh7 mixh7 inl7 mixl7
 tran 10p 60n 19n 10p
-foreach step 0 1 2 3 4 5 6 7
-  let vin = v(inh{$step})
-  let vmix = v(mixh{$step})
-  wrdata vga_tones_high_{$step}.dat vin vmix
-  let vin = v(inl{$step})
-  let vmix = v(mixl{$step})
-  wrdata vga_tones_low_{$step}.dat vin vmix
-end
+let vin = v(inh7)
+let vmix = v(mixh7)
+wrdata vga_tones_high_7.dat vin vmix
+let vin = v(inl7)
+let vmix = v(mixl7)
+wrdata vga_tones_low_7.dat vin vmix
 .endc
 .end

@@ -78,3 +78,11 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - With the real reference in place of ideal laws, the 6-to-7 step at ss_cold fell to 1.08 dB nominal and 0.94 dB in 5 of 16 mismatch samples, while ff_cold and ff_hot kept it at 2.3 to 2.4 dB. The ladder current's loop part rises for slow MOS, so the ss drops came out about 1.5 % long, and the step there moves about 0.11 dB per 1 %. Fix: ilad takes 21 core and 9 loop fingers (was 20 and 10) and the last segment is 2 mV shorter. Worst of 16 samples: 1.16 dB at ss_cold and 2.84 dB at ff_cold, and the law still holds within 1.8 % of V0 (0.6 + 0.4 T/300 K).
 - The chain two-tone post rejected a record of 39.9986 ns against its 40 ns window. Fix: the bench saves from 19 ns.
 - The code-change envelope needs 16 samples a period and rejected a 70 ps step. Fix: the bench steps at 60 ps.
+
+## Model and its bench
+- The first response fit put a zero and a pole pair below the band (a1 -4.3, f0 135 MHz), which matched the band to 0.1 dB but read as no circuit does, and its corners were off by 2 pi because s was taken in GHz without it. A wideband sweep (1 MHz to 20 GHz) showed both blocks as band-pass: the coupling capacitors and the mixer's series 2 pF make a high-pass corner near 150 MHz (LNA) and 60 MHz (VGA), and the poles lie near 2 and 4 GHz. Fix: the form a1 (s/wh)/(1 + s/wh)/(1 + s/(q w0) + s^2/w0^2), fitted over both bands within 0.02 dB, with the corners taken from the roots in hertz.
+- The first a3 came out with its sign against a1 turned, so a compressive LNA ran as an expansive one. A test with a known cubic of each sign found it. Fix: the sign of Re(a3/a1) is applied to a1's sign.
+- The model two-tone failed its floor check (IM3 1.7e-5 V over 1.9e-6 V in the empty bins), because its IM3 at -45 dBm lies below ngspice's default vntol of 1 uV and the window opened before the 60 MHz high-pass had settled. Fix: vntol 1e-12 in the model deck, and the window from 60 to 100 ns.
+- The VGA's two-tone levels were set from the faulty first fit, so the VGA saw 4.4 mV per tone for -45 dBm where the chain puts 12 mV at lna_out, and its IM3 sat 18.6 dB over the floor. Fix: levels from the corrected fit.
+- The VGA's two-tone at every code, in the bench, failed the floor check at ff_cold codes 1 and 2 (15 to 19 dB), where the VGA is most linear. The empty bins beside the IM3 products hold the tones' leakage from a gain drift of about -97 dBc, which rises with the square of the level: the rectified swing moves the slow bias nodes (vsteer through 25 kohm into 4.6 pF, M1's gate through 20 kohm) for about 100 ns after the tones start. A tighter reltol and a 2.5 ps step left it unchanged. Sixteen copies also took 4.7 minutes a corner. Fix: the bench takes the VGA's two-tone at code 7 alone (its IM3 is 25 dB or more over the floor at every corner) and the other codes take M1's cubic referred to the input; make model-sweep runs every code with the window opening 200 ns after the tones start.
+- The circuit fault first tried for the model (M1's source on vss, so Rs1 bypassed) made the VGA so nonlinear that the LNA, measured in place before it, gave an IM3 slope of 2.3 dB/dB at ss_cold, and the bench stopped without a figure. The transistor chain there gave -21.9 dBm. Fix: the bench prints its slopes and the configuration judges them in two rows of their own (2.85 to 3.15 dB/dB), so that a bad circuit still moves the model's figures; the planted fault is the milder slip of Rs1 entered 52 um wide.
