@@ -169,9 +169,11 @@ def vga_tone_levels(lna):
 
 # MODEL CARDS
 
-def model_cards(lna, vga, lna_a3, vga_a3):
+def model_cards(lna, vga, lna_a3, vga_a3, temp_c=27.0):
+    """The two .model cards, and the corner's temperature for the port resistor's noise."""
     response = lna["response"]
     lines = [
+        f".temp {temp_c:g}",
         ".model lna_fit ducvga_lna",
         f"+ rin={lna['rin']:.6g} cin={lna['cin']:.6g} en={lna['en']:.6g} fn={lna['fn']:.6g}",
         f"+ a1={response.a1:.6g} a3={lna_a3:.6g} fh={response.fh:.6g} f0={response.f0:.6g} q={response.q:.6g}",
@@ -217,7 +219,7 @@ def bench(folder, temp_c):
     transistor_iip3, transistor_slope = chain_iip3(*[(t, vsrc, vmix) for t, vsrc, _, _, vmix in chain])
 
     # VERILOG-A MODEL
-    (folder / "model.spice").write_text(model_cards(lna, vga, lna_a3, vga_a3))
+    (folder / "model.spice").write_text(model_cards(lna, vga, lna_a3, vga_a3, temp_c))
     run("model", folder)
 
     errors = {}

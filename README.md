@@ -100,12 +100,14 @@ make check
 | xschem/ | one schematic and symbol per cell: ducvga, lna, lna_core, vga_core, steer_ladder, cgm_ref, and the code_decoder symbol |
 | layout/lna_core.tcl | the Magic script that draws lna_core |
 | rtl/code_decoder.sv | the decoder, the only source of its netlist |
-| scripts/ | Yosys mapping of the decoder and its SPICE writer, the symbol writer, the EXTBlock fix-up of the GDS, the layout rules, the layout picture, and the record targets (crossings, noise budget, aux sweep) |
-| benches/ | plain ngspice decks, one per bench, with the mixer-input load and the code drive |
-| ducvga_meas/ | Python measurement code run by the benches: S11, two-port S with Rollett K, NF from .noise, two-tone IIP3 with the slope check, code steps and code-change settling |
+| scripts/ | Yosys mapping of the decoder and its SPICE writer, the symbol writer, the EXTBlock fix-up of the GDS, the layout rules, the layout picture, the record targets (crossings, noise budget, aux sweep, model sweep) and the datasheet's plot generator |
+| benches/ | plain ngspice decks, one per bench, with the mixer-input load and the code drive; benches/model/ holds the model bench's decks; the decoder's two Icarus testbenches |
+| model/ducvga.va | the Verilog-A model of the chain, an LNA block and a VGA block |
+| flow/ | the decoder's ORFS configuration, SDC and run script |
+| ducvga_meas/ | Python measurement code run by the benches: S11, two-port S with Rollett K, NF from .noise, two-tone IIP3 with the slope check, code steps and code-change settling, the model bench and its block fits, the decoder's Icarus runner and the flow report reader |
 | tests/ | pytest suite; tests/cases/ holds inputs written for it, tests/faults/ the planted faults |
 | signoff/ | configurations, locked limits and the pending list |
-| doc/ | design review, failure notes, generated records and the layout picture |
+| doc/ | datasheet and its plots, design review, failure notes, generated records and the layout picture |
 
 ## CI
 
