@@ -1,6 +1,5 @@
 """Model bench: block simulations at the corner, the block fits, and the Verilog-A model runs."""
 import argparse
-import math
 import os
 import re
 import shutil
@@ -10,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import MeasError, modelfit, noise, pick, sparams, twotone, wrdata
+from . import MeasError, modelfit, noise, pick, report, sparams, twotone, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -277,25 +276,18 @@ def bench(folder, temp_c):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ducvga_meas.model", description=__doc__)
     parser.parse_args(argv)
-    try:
-        folder = Path(os.environ.get("SIGNOFF_DIR", "")).resolve()
+
+    def compute():
         for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP"):
             if not os.environ.get(name, "").strip():
                 raise MeasError(f"environment variable {name} is not set")
         if not OSDI.is_file():
             raise MeasError(f"{OSDI} is missing (make model)")
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         prepare(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-        with np.errstate(all="ignore"):
-            figures = [(name, float(value)) for name, value in bench(folder, float(os.environ["SIGNOFF_TEMP"]))]
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasError(f"{name} is {value}")
-    except MeasError as error:
-        print(f"ducvga_meas.model: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+        return bench(folder, float(os.environ["SIGNOFF_TEMP"]))
+
+    return report("ducvga_meas.model", compute)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import MeasError, codestep, noise, pick, sparams, twotone, wrdata
+from . import MeasError, codestep, noise, pick, report, sparams, twotone, wrdata
 
 CODES = range(8)
 STABILITY_SPAN = (10e6, 10e9)
@@ -180,20 +179,7 @@ def parser():
 
 def main(argv=None):
     args = parser().parse_args(argv)
-
-    # Every figure is computed and checked before the first is printed.
-    try:
-        with np.errstate(all="ignore"):
-            figures = [(name, float(value)) for name, value in args.run(args)]
-        for name, value in figures:
-            if not math.isfinite(value):
-                raise MeasError(f"{name} is {value}")
-    except MeasError as error:
-        print(f"ducvga_meas.post {args.bench}: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(f"ducvga_meas.post {args.bench}", lambda: args.run(args))
 
 
 if __name__ == "__main__":
