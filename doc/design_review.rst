@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
+The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building, and M1 to M5 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
-Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 841cc15, verdict SIGNOFF OPEN with only the model and logic rows open. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner.
+Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 6b6fa77, verdict SIGNOFF PASS. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - Chain IIP3 is set by the VGA, and reaches about -17 dBm at ss_cold with an undegenerated M1.
      - risks the IIP3 row
      - M1 keeps its 20 ohm rppd degeneration, and the VGA current law and balanced vcas hold its intercept (C7, C12).
-     - chain_ip3_transistors row (-13 dBm or better): -11.69 dBm at ss_cold, -9.40 to -10.26 dBm elsewhere. The locked iip3 row judges the model, which is not built yet.
+     - chain_ip3_transistors row (-13 dBm or better): -11.70 dBm at ss_cold, -9.40 to -10.28 dBm elsewhere. The locked iip3 row, on the model: -12.18 dBm at ss_cold.
    * - R5
      - LNA gain not designed: with only ro at lna_out the gain floats between corners.
      - risks IIP3 and NF
@@ -83,7 +83,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - Chain IIP3 -18.1 dBm at ss_cold on the core resized for NF: the VGA's intercept falls to 0.31 V with M1 at 25 mV of margin.
      - binding IIP3 row
      - VGA current on the I RD law, M2 120u, balanced vcas. The chain two-tone bench checks the IM3 slope between -35 and -45 dBm per tone.
-     - chain_ip3: -11.69 dBm at ss_cold, slopes 2.99 to 3.06 dB/dB.
+     - chain two-tone of the model bench: -11.70 dBm at ss_cold, slopes 2.99 to 3.07 dB/dB.
    * - C8
      - Two-tone benches at -25 dBm read 0.7 dB low; a sweep short of 2.17 GHz passed; tones 2:1 apart passed as equal.
      - figures read wrong
@@ -184,3 +184,33 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - misses the aux_ip3 stretch row
      - None; see C9 and the failure notes.
      - lna_ip3 as in C9.
+   * - M1
+     - The model's blocks, fitted alone, must cascade to the transistor chain. The LNA is fitted in place at code 7 only, so the lower codes cascade a code-7 LNA with each code's VGA.
+     - model agreement at low codes
+     - None needed for the row, which is taken at code 7. The lower codes are printed for the review.
+     - model bench: code-7 error 0.015 dB or less at the five corners; every code 0.21 dB or less, largest at code 0 and 1.9 GHz.
+   * - M2
+     - The model's IIP3 must follow the transistor chain's, whose IM3 comes 93 to 98 % from the VGA.
+     - binding iip3 row
+     - a3 of each block from its own two-tone at the chain's levels, with its sign against a1 from the IM3 phase (172 to 177 deg for the LNA, -167 to -171 deg for the VGA, both compressive).
+     - model bench: model IIP3 -12.18 dBm at ss_cold against -11.70 dBm on transistors; the model reads 0.07 to 0.50 dB low at every corner.
+   * - M3
+     - The VGA's two-tone at every code in the bench leaves the mid codes' IM3 within 15 to 19 dB of the empty bins at ff_cold, where a gain drift from the slow bias nodes leaks the tones into them.
+     - would void the model bench at ff_cold
+     - The bench takes the VGA's two-tone at code 7 (25 dB or more over the floor); make model-sweep takes every code with the window opening 200 ns after the tones start.
+     - model bench at the five corners; doc/model_sweep.md for every code.
+   * - M4
+     - A circuit fault that makes the VGA strongly nonlinear also bends the IM3 slope of the LNA measured in place, and a bench that refuses such a record gives the iip3 row no figure to miss.
+     - fault coverage of the model
+     - The slopes are printed and judged in two rows of their own (2.85 to 3.15 dB/dB). The planted fault, Rs1 entered 52 um wide (5 ohm for 20), moves the model's IIP3 to -16.76 dBm at ss_cold.
+     - faults: vga_degeneration_wide caught by spec:iip3. Slope rows 2.987 to 3.068 dB/dB on the design.
+   * - M5
+     - Partial steering makes the VGA less linear at some codes than at code 7, so the chain IIP3 at those codes can sit below the code-7 figure that the row judges.
+     - datasheet figure, no row
+     - None in the design; the datasheet gives IIP3 and P1dB for every code from the model with per-code a3.
+     - make model-sweep (doc/model_sweep.md): code 6 gives -12.9 to -16.6 dBm (-16.6 at ss_cold, the VGA's input intercept 344 to 457 mV against 599 to 750 mV at code 7); code 7 gives -12.2 dBm or better.
+   * - L1
+     - Icarus 13 returns 1 from $isunknown on a known bit when the bit select is an expression, so a reset test written with it counts false unknowns.
+     - logic_reset row
+     - The reset test compares each line with 1'b0 and 1'b1 by case inequality.
+     - logic bench: 0 unknown outputs on RTL and gates; a decoder with a floating and an undriven output gave 16.

@@ -26,7 +26,7 @@ The design review and its covering runs are in doc/design_review.rst, the failur
 
 ## Results
 
-The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 841cc15, verdict SIGNOFF OPEN. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, so every chain figure below is on the extracted core. The only open rows are the model's and the decoder's, which are not built yet and stand in signoff/pending.
+The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 6b6fa77, verdict SIGNOFF PASS, with signoff/pending empty. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, so every chain figure below is on the extracted core (extracted). The model rows judge the Verilog-A model whose parameters the model bench fits at the same corner (model). The decoder rows run once, on its RTL and gate netlist and through the ORFS flow.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
@@ -44,28 +44,67 @@ The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit
 | Rollett abs(delta) | at most 1 | 0.41 | 0.44 | 0.45 | 0.35 | 0.44 | met |
 | Reference current after start-up, smallest branch (uA) | at least 10 | 19.2 | 22.8 | 12.7 | 17.7 | 16.8 | met |
 | Total supply power (mW) | at most 8 | 7.36 | | | | | met |
-| Chain IIP3, model (dBm) | at least -15 | | | | | | not built |
-| Model against transistors (dB) | at most 1 | | | | | | not built |
-| Decoder bench, reset test and flow | | | | | | | not built |
+| Chain IIP3, code 7, model (dBm) | at least -15 | -9.89 | -10.78 | -12.18 | -9.47 | -9.88 | met |
+| Model against transistors, code-7 gain (dB) | at most 1 | 0.013 | 0.012 | 0.015 | 0.009 | 0.013 | met |
+| Decoder bench, mismatches on RTL and gates | at most 0 | 0 | | | | | met |
+| Decoder reset test, unknown outputs | at most 0 | 0 | | | | | met |
+| Decoder setup slack, slow and fast, 5 % derate (ns) | at least 0 | 155.43 | | | | | met |
+| Decoder hold slack, slow and fast, 5 % derate (ns) | at least 0 | 364.73 | | | | | met |
+| Decoder routing violations | at most 0 | 0 | | | | | met |
 | LNA IIP3 gained by the aux (dB), stretch | at least 6 | -0.004 | | | | | missed |
 | S11, stretch (dB) | at most -10 | -11.30 | -11.32 | -10.91 | -10.98 | -11.17 | met |
 
-Mismatch is 16 fixed-seed samples at each corner. The configuration adds four rows of the design's own, met in the same run at every corner:
+Mismatch is 16 fixed-seed samples at each corner. The configuration adds six rows of the design's own, met in the same run at every corner:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 129.9 | ss_hot (M1) |
-| Chain IIP3 on transistors, -45 dBm per tone, slope checked to -35 dBm (dBm) | at least -13 | -11.69 | ss_cold |
+| Chain IIP3 on transistors, -45 dBm per tone, from the model bench (dBm) | at least -13 | -11.70 | ss_cold |
+| IM3 slopes of the model bench's four two-tones, -45 to -35 dBm (dB/dB) | 2.85 to 3.15 | 2.987 to 3.068 | ff_cold, ss_cold |
 | Code-change settling to 0.5 dB, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 853 | ss_cold, 7 to 3 |
 | Gain excursion beyond the two end gains (dB) | at most 0.5 | 0.067 | ff_cold, 0 to 7 |
 
-The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.9 dB at 729 MHz and 13.9 to 15.8 dB at 2.17 GHz, and the chain droops 3.5 to 5.0 dB between them. The IM3 slope of the chain two-tone is 2.99 to 3.06 dB/dB. The power bench meters each block at tt: LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA. The lna_ip3 bench gives the LNA alone an IIP3 of 1.38 dBm at tt.
+The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.9 dB at 729 MHz and 13.9 to 15.8 dB at 2.17 GHz, and the chain droops 3.5 to 5.0 dB between them. The model reads the chain IIP3 0.07 to 0.50 dB below the transistors, and its gain at every code lies within 0.21 dB of theirs. The power bench meters each block at tt: LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA. The lna_ip3 bench gives the LNA alone an IIP3 of 1.38 dBm at tt.
 
 Records made outside CI, each by its make target on the same circuits:
 
 - `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted. Every row is met at each of them; the closest are NF 4.41 dB (ff, 1.08 V, 85 C, wcs rppd) and the smallest step 1.41 dB (sf, 1.08 V, -40 C, wcs).
 - `make noise-budget` (doc/noise_budget.md): the noise terms at ss_hot and 2.17 GHz, lna_core extracted.
-- `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.png): the LNA IIP3 against the aux gate bias at tt, schematic.
+- `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.csv): the LNA IIP3 against the aux gate bias at tt, schematic.
+- `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -12.2 dBm or better; code 6, where the steering pair is most unequal, gives -12.9 to -16.6 dBm, below -15 dBm at ss_cold (the row bounds code 7 only). It took about 25 minutes of wall time on five cores.
+
+The datasheet is doc/datasheet.md. Its plots (doc/datasheet/) are drawn by `make datasheet-plots` from the whole run's records, the model sweep and the aux sweep.
+
+## Model
+
+model/ducvga.va (compiled by `make model` with OpenVAF) models the chain as two voltage blocks. In each, the control voltage (input plus input-referred noise) drives a1 vc + a3 vc^3, which reaches an ideal output through a high-pass corner and a pole pair above the bands. The LNA block has an R || C port; the VGA block takes its coefficients from its code. The model bench (`python3 -m ducvga_meas.model`, decks in benches/model/) runs at each corner:
+
+- the transistor chain at every code, with the LNA in place between the port and the VGA, the LNA's output impedance, and the chain's and the LNA's noise at code 7;
+- the VGA alone at every code, from the LNA's Thevenin output into the mixer input, and its noise at code 7;
+- two-tones at 900 and 950 MHz of the transistor chain (and so the LNA in place) and of the VGA alone at code 7, at -35 and -45 dBm per tone at the port or the same swing at the VGA's input;
+- the fits, then the Verilog-A chain's gain per code, noise and two-tone.
+
+It prints gain_error_db (code 7, 900 MHz and 1.9 GHz), iip3_dbm (the model's chain two-tone at code 7), the same on transistors, the gain error at every code, and every fitted coefficient. The other codes take M1's cubic referred to the VGA's input; `make model-sweep` gives each code its own from a longer two-tone.
+
+## Logic
+
+The decoder is checked in Icarus (`iverilog -g2012`) on two views: the RTL, and the gate netlist that Yosys maps onto the kit's cells (build/decoder/code_decoder.v) with the kit's Verilog cell models. The logic bench runs both testbenches on both views and sums their counts.
+
+- The self-checking testbench compares sel with a one-hot reference model written in the bench. It applies every code and then every ordered pair of codes (all 64), and checks sel 5 ns after each change, 136 checks per view.
+- The reset test gives each code its own decoder instance, with the pins driven from time zero as the analog benches' static code drive does. Every sel line must be 0 or 1 from 2 ns on, sampled ten times at 1 ns steps, and each line that is ever x or z counts as one unknown output.
+
+flow/run.sh runs the stock ORFS flow (platform ihp-sg13g2) on rtl/code_decoder.sv from synthesis to a routed GDS in a fresh build/flow. Setup is timed at the slow Liberty corner (1.08 V, 125 C) and hold at the fast one (1.32 V, -40 C) in one run, with a derate of 0.95 early and 1.05 late. The SDC times the code to sel paths against a virtual clock of 520.8 ns, because the receiver's AGC writes the gain code at most once per NB-IoT sample (1.92 MS/s). The input delay is 20 % of the period, for the AGC's register and its wiring, and the output delay 50 %, so that sel has settled by the middle of the sample. The core is 59.5 x 56.7 um, because the stock power grid needs at least 53.6 um each way. The flow took 35 s of wall time on two cores.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy, and each is caught in the run above:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/ladder_segment_length.patch | a tap segment drawn twice its length | step_max |
+| tests/faults/vga_degeneration_wide.patch | M1's 20 ohm degeneration entered 52 um wide (5 ohm) | iip3 (model, -16.76 dBm at ss_cold) |
+| tests/faults/decoder_outputs_swapped.patch | the terms for codes 4 and 5 swapped in the RTL | logic_bench (68 mismatches) |
+| tests/faults/aux_gate_strapped.patch | the aux gate strapped to the main gate in the layout | lvs (lna_core configuration) |
 
 ## Layout
 
@@ -91,7 +130,7 @@ Run the tests, that is the measurement package's and the layout rules' pytest su
 make check
 ```
 
-`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. The record targets run outside CI, and `make aux-sweep` needs matplotlib for its plot. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, signoff) and the IHP kit are taken from the machine image.
+`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. `make logic` and `make flow` run the decoder's two command benches by hand. The record targets (crossings, noise-budget, aux-sweep, model-sweep) and datasheet-plots run outside CI, and datasheet-plots needs matplotlib. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus, OpenROAD with ORFS, OpenVAF, signoff) and the IHP kit are taken from the machine image.
 
 ## Layout of the repository
 

@@ -19,9 +19,11 @@ cgm_ref ---- ilna, iaux, ivga, ilad -------> steer_ladder <-- sel[7:0] <-- code_
 
 Every figure names its source:
 
-- **extracted**: the chain on transistors with lna_core extracted from its layout (capacitance only) and every other block from its schematic, in the whole run `signoff run signoff/ducvga.toml` on commit RUNCOMMIT (verdict RUNVERDICT). All chain rows of that run use the extracted core.
-- **model**: the Verilog-A model (model/ducvga.va), with its parameters fitted at each corner by the model bench of the same run, or by `make model-sweep` (doc/model_sweep.md, commit SWEEPCOMMIT).
+- **extracted**: the chain on transistors with lna_core extracted from its layout (capacitance only) and every other block from its schematic, in the whole run `signoff run signoff/ducvga.toml` on commit 6b6fa77 (verdict SIGNOFF PASS). All chain rows of that run use the extracted core.
+- **model**: the Verilog-A model (model/ducvga.va), with its parameters fitted at each corner by the model bench of the same run, or by `make model-sweep` from that run's cards (doc/model_sweep.md).
 - **schematic**: blocks run alone from their schematics, named where used.
+
+The plots' footers name the newest commit whose files match the run's recorded inputs (the benches' decks, netlists, GDS and fault patches), so they can name a commit later than 6b6fa77 where only other files changed.
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.08 V, 85 C), with the rppd, MIM and HBT corners that signoff/ducvga.limits.toml gives each. Mismatch is 16 fixed-seed samples at each corner.
 
@@ -51,20 +53,47 @@ The decoder asserts one select line per code. Gains are from rf_in to the mixer 
 
 | code[2:0] | Select | Gain at 900 MHz (dB) | Gain at 1.9 GHz (dB) | vsteer |
 |---|---|---|---|---|
-| 000 | sel[0] | GAIN900_0 | GAIN1900_0 | vcas (M3 matches M2) |
-| 001 | sel[1] | GAIN900_1 | GAIN1900_1 | tap 6, 225 mV below vcas |
-| 010 | sel[2] | GAIN900_2 | GAIN1900_2 | tap 5, 181 mV below vcas |
-| 011 | sel[3] | GAIN900_3 | GAIN1900_3 | tap 4, 144 mV below vcas |
-| 100 | sel[4] | GAIN900_4 | GAIN1900_4 | tap 3, 106 mV below vcas |
-| 101 | sel[5] | GAIN900_5 | GAIN1900_5 | tap 2, 66 mV below vcas |
-| 110 | sel[6] | GAIN900_6 | GAIN1900_6 | tap 1, 30 mV below vcas |
-| 111 | sel[7] | GAIN900_7 | GAIN1900_7 | vss (M3 off) |
+| 000 | sel[0] | 7.87 | 5.45 | vcas (M3 matches M2) |
+| 001 | sel[1] | 10.14 | 7.73 | tap 6, 225 mV below vcas |
+| 010 | sel[2] | 12.44 | 10.02 | tap 5, 181 mV below vcas |
+| 011 | sel[3] | 14.81 | 12.37 | tap 4, 144 mV below vcas |
+| 100 | sel[4] | 17.02 | 14.50 | tap 3, 106 mV below vcas |
+| 101 | sel[5] | 19.08 | 16.44 | tap 2, 66 mV below vcas |
+| 110 | sel[6] | 21.20 | 18.36 | tap 1, 30 mV below vcas |
+| 111 | sel[7] | 23.29 | 20.20 | vss (M3 off) |
 
 ## Electrical characteristics
 
 Minimum, typical (tt) and maximum over the five corners, at code 7 unless stated.
 
-ELECTRICAL_TABLE
+| Parameter | Condition | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Voltage gain, rf_in to mixer input | lowest over both bands | 17.78 | 19.23 | 20.81 | dB | extracted, ac |
+| Voltage gain | 900 MHz | 21.64 | 23.29 | 24.18 | dB | extracted, codes |
+| Voltage gain | 1.9 GHz | 18.72 | 20.20 | 21.65 | dB | extracted, codes |
+| Transient gain | 900 MHz, -45 dBm | 21.63 | 23.28 | 24.16 | dB | extracted, function |
+| Noise figure | highest over both bands | 2.74 | 3.56 | 4.34 | dB | extracted, noise |
+| S11 | highest over both bands | -11.32 | -11.30 | -10.91 | dB | extracted, ac |
+| Gain range, codes 0 to 7 | 900 MHz | 15.33 | 15.42 | 15.42 | dB | extracted, codes |
+| Gain range, codes 0 to 7 | 1.9 GHz | 14.67 | 14.76 | 14.86 | dB | extracted, codes |
+| Gain step | both frequencies | 1.35 | 1.85 to 2.37 | 2.55 | dB | extracted, codes |
+| Gain range under mismatch | 900 / 1900 MHz, 16 samples | 15.11 / 14.44 | | | dB | extracted, codes |
+| Gain step under mismatch | 16 samples | 1.16 | | 2.84 | dB | extracted, codes |
+| Chain IIP3 | code 7, 900 and 950 MHz | -12.18 | -9.89 | -9.47 | dBm | model |
+| Chain IIP3 | code 7, 900 and 950 MHz | -11.70 | -9.66 | -9.40 | dBm | extracted, model bench |
+| Chain input P1dB | code 7, 900 MHz | -21.54 | -19.33 | -18.92 | dBm | model, make model-sweep |
+| LNA IIP3, LNA alone | 900 and 950 MHz | | 1.38 | | dBm | extracted, lna_ip3 |
+| Rollett K, LNA | 10 MHz to 10 GHz | 1.40 | 1.40 | 1.47 | | extracted, stability |
+| Rollett abs(delta), LNA | 10 MHz to 10 GHz | 0.35 | 0.41 | 0.45 | | extracted, stability |
+| Reference current after start-up | smallest branch | 12.7 | 19.2 | 22.8 | uA | schematic, startup |
+| Code-change settling to 0.5 dB | 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 | 622 | 739 | 853 | ns | extracted, code_change |
+| Gain excursion beyond the end gains | same changes | 0.027 | 0.036 | 0.067 | dB | extracted, code_change |
+| VDS - VDSsat, LNA NMOS, M1, M2 | smallest | 129.9 | 220.3 | 292.9 | mV | extracted, ac |
+| Supply power | | | 7.36 | | mW | extracted, power |
+| Model gain against transistors | code 7, 900 MHz and 1.9 GHz | 0.009 | 0.013 | 0.015 | dB | model bench |
+| Decoder setup / hold slack | slow and fast, 5 % derate | | 155.4 / 364.7 | | ns | ORFS flow |
+
+"Min" and "Max" are the lowest and highest of the five corners, so for NF and S11 the max is the worst. The LNA IIP3 and the supply power are run at tt alone.
 
 ## Curves
 
@@ -72,11 +101,11 @@ Every plot is generated by scripts/datasheet_plots.py (`make datasheet-plots`) f
 
 ![Gain against frequency for every code](datasheet/gain_codes.png)
 
-The gain falls about 3 dB from the low band to the high band at every code, because the LNA's output pole and the VGA's pole pair lie near 2 and 4 GHz. Code 7 stays above 15 dB over both bands at every corner (extracted).
+The gain falls 2.4 to 3.1 dB between 900 MHz and 1.9 GHz at tt, because the LNA's output pole lies near 2.1 GHz and the VGA's pole pair near 4 GHz (model fits). Code 7 stays above 15 dB over both bands at every corner (extracted).
 
 ![Noise figure against frequency](datasheet/nf.png)
 
-NF rises with frequency and is worst at 2.17 GHz and ss_hot, where the LNA's gm is lowest relative to its parasitics (extracted).
+NF rises with frequency and is worst at 2.17 GHz and ss_hot, 4.34 dB against the 4.5 dB limit (extracted). doc/noise_budget.md gives its terms there.
 
 ![S11 against frequency](datasheet/s11.png)
 
@@ -84,11 +113,11 @@ NF rises with frequency and is worst at 2.17 GHz and ss_hot, where the LNA's gm 
 
 ![Gain steps](datasheet/code_steps.png)
 
-The smallest step is 6 to 7 at 1.9 GHz and ss_cold, where the last tap's 30 mV already steers a few percent of M1's current (extracted).
+The smallest step is 6 to 7 at 1.9 GHz and ss_cold (1.35 dB), where the last tap, 30 mV below vcas, leaves M3 about 14 % of M1's signal current (extracted).
 
 ![IIP3 and P1dB per code](datasheet/model_linearity.png)
 
-IIP3 and P1dB per code are from the model (make model-sweep), with the VGA's third-order coefficient taken at each code from its own transistor two-tone. SWEEP_SENTENCE
+IIP3 and P1dB per code are from the model (make model-sweep), with the VGA's third-order coefficient taken at each code from its own transistor two-tone. Code 7 meets the -15 dBm of the specification at every corner (-12.2 dBm or better). The VGA is least linear at code 6, where M3 begins to take a share of the signal current (14 to 22 %, from the 6-to-7 steps), and its input intercept falls to 344 to 457 mV against 599 to 750 mV at code 7. The chain IIP3 at code 6 is then -12.9 to -16.6 dBm, below -15 dBm at ss_cold. The specification bounds code 7 only, so no row fails. An AGC that must hold -15 dBm at every code can step from 7 directly to 5. Codes 1 to 3 are the most linear (-4.2 to -9.8 dBm). P1dB lies 9.2 to 9.5 dB below IIP3 at every code and corner.
 
 ![LNA IIP3 against aux bias](datasheet/aux_sweep.png)
 
@@ -96,7 +125,7 @@ The aux moves the LNA IIP3 by at most 0.021 dB from off to 36 uA (schematic LNA 
 
 ![Gain through code changes](datasheet/code_change.png)
 
-The gain settles within 0.5 dB of its final value in CHANGE_SETTLE ns or less and passes at most CHANGE_EXCURSION dB beyond the two end gains (extracted, code_change bench).
+The gain settles within 0.5 dB of its final value in 853 ns or less and passes at most 0.067 dB beyond the two end gains (extracted, code_change bench).
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -110,7 +139,7 @@ The architecture is that of "A Design of NB-IoT Dual Band CMOS Low Noise Amplifi
 - ilna holds the LNA gm when cold and is clamped when hot;
 - ilad gives tap drops of V0 (0.6 + 0.4 T/300 K), because purely PTAT drops broke the 6-to-7 step at the cold corners while the steering pair sits in moderate inversion (C13, P7).
 
-**VGA without a stacked cascode.** At 1.8 V the VGA can stack an NMOS and a PMOS cascode. At 1.2 V VTN plus VTP reaches 1.2 V slow and cold, so neither a self-biased inverter nor the stacked cascode fits. The NMOS gate of the LNA is therefore AC coupled and biased from a replica, and the VGA is an NMOS cascode into a 228 ohm rppd load, with M1 degenerated by 20 ohm for its intercept (R4, C7). Code 0 takes vsteer from the vcas node itself, so the minimum gain is set by the M3 to M2 ratio (five) and not by a second diode (R2).
+**VGA without a stacked cascode.** At 1.8 V the combined circuit of section 3.4 stacks an NMOS cascode and a PMOS cascode, each with its own steering pair, so that they reuse one current, and it also switches transistor widths to vary the gain. At 1.2 V VTN plus VTP reaches 1.2 V slow and cold, so neither a self-biased inverter nor the stacked cascode fits. The NMOS gate of the LNA is therefore AC coupled and biased from a replica, and the VGA is an NMOS cascode with one steering pair into a 228 ohm rppd load, varied by steering alone, with M1 degenerated by 20 ohm for its intercept (R4, C7). Code 0 takes vsteer from the vcas node itself, so the minimum gain is set by the M3 to M2 ratio (five) and not by a second diode (R2).
 
 **The aux finding.** The drain current of each transistor of the pair can be written as a double Taylor series in its gate and drain voltages, i = sum of g(m,n) vgs^m vds^n. With the drain swing vds = -A vgs at the LNA's output, the third-order term of the output current is g(3,0) - A g(2,1) + A^2 g(1,2) - A^3 g(0,3). The auxiliary transistor of section 3.2 addresses g(3,0) only. At our voltage gain of about 5.5 the output-voltage and cross terms are about 160 times the gate term, and the aux's own drain swing cancels about 90 % of its own gate term. With the output held at AC ground the same aux does cancel the gate term (+5.8 dB of IIP3, first cut at tt, schematic), so the technique works on the term that it addresses, and that term does not set this LNA's IIP3. The aux is kept at 12u and a few uA so that it costs no gain, NF or S11, and the aux_ip3 stretch row stays unmet (doc/failures.md, C9).
 
@@ -124,13 +153,32 @@ with wh the high-pass corner of the coupling capacitors and w0, q the pole pair 
 
 The model bench fits them at each corner: the LNA in place between the 50 ohm port and the VGA at code 7, the VGA alone per code from the LNA's Thevenin output (R || C, fitted at the same corner) into the mixer input, and two-tones of each block at the chain's levels for -35 and -45 dBm per tone at the port. The bench's own two-tone of the VGA is taken at code 7, and the other codes take M1's cubic referred to the VGA input. make model-sweep replaces those with two-tones of every code. The model's chain is compared with the transistor chain of the same run:
 
-MODEL_TABLE
+| Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| LNA mid-band gain a1 (V/V) | -7.88 | -6.82 | -8.18 | -8.53 | -7.13 |
+| LNA high-pass corner (MHz) | 146 | 128 | 125 | 196 | 133 |
+| LNA pole pair f0 (GHz) / q | 9.87 / 0.208 | 10.15 / 0.217 | 8.96 / 0.214 | 10.94 / 0.202 | 10.31 / 0.210 |
+| LNA port R (ohm) / C (pF) | 46.3 / 1.29 | 47.6 / 1.21 | 48.3 / 1.25 | 39.9 / 1.59 | 45.9 / 1.27 |
+| LNA a3 (V/V^3) / input IIP3 (mV peak) | 97 / 329 | 193 / 217 | 230 / 218 | 94 / 348 | 118 / 283 |
+| LNA input noise en (nV/rtHz) | 0.380 | 0.444 | 0.336 | 0.298 | 0.429 |
+| VGA gain a1, code 7 / code 0 (V/V) | -2.149 / -0.353 | -2.022 / -0.336 | -2.332 / -0.385 | -2.164 / -0.359 | -1.946 / -0.323 |
+| VGA pole pair f0 (GHz) / q, code 7 | 3.98 / 0.498 | 4.07 / 0.495 | 3.64 / 0.494 | 4.47 / 0.509 | 4.01 / 0.498 |
+| VGA a3, code 7 (V/V^3) / input IIP3 (mV peak) | 5.46 / 724 | 7.23 / 611 | 8.66 / 599 | 5.15 / 748 | 5.76 / 671 |
+| VGA input noise en (nV/rtHz) / fn (GHz) | 1.356 / 8.7 | 1.474 / 8.7 | 1.172 / 8.0 | 1.140 / 11.0 | 1.508 / 8.7 |
+| Largest fit error, LNA / VGA (dB) | 0.010 / 0.016 | 0.010 / 0.014 | 0.011 / 0.021 | 0.008 / 0.012 | 0.010 / 0.016 |
+| Gain error, code 7 (dB) | 0.013 | 0.012 | 0.015 | 0.009 | 0.013 |
+| Largest gain error over the codes (dB) | 0.208 | 0.194 | 0.202 | 0.197 | 0.204 |
+| Chain IIP3, model / transistors (dBm) | -9.89 / -9.66 | -10.78 / -10.28 | -12.18 / -11.70 | -9.47 / -9.40 | -9.88 / -9.65 |
+| Chain IIP3 error (dB) | -0.23 | -0.50 | -0.47 | -0.07 | -0.23 |
+| NF error at 900 MHz / 1.9 GHz (dB) | 0.01 / 0.06 | 0.00 / 0.04 | 0.00 / 0.01 | 0.02 / 0.14 | 0.00 / 0.04 |
+
+The model reads the chain IIP3 0.07 to 0.50 dB below the transistors, on the conservative side. Its cubics are real, while the VGA's IM3 sits 167 to 171 deg from its fundamental and the LNA's 172 to 177 deg (both compressive). The LNA is fitted in place with the VGA at code 7 only, and the model's gain at the lower codes reads up to 0.21 dB low, at code 0 and 1.9 GHz.
 
 ## Application notes
 
-- **Code changes and bit skew.** The decoder breaks before it makes, and vsteer slews through 25 kohm into 4.6 pF (about 115 ns at tt), so a change such as 3 to 4 that passes through other codes while the bits skew stays within the two end gains. The code_change bench steps 7 to 0, 0 to 7, 7 to 3, 3 to 4 and 4 to 3 and settles within CHANGE_SETTLE ns. A 0.5 ns skew of the top bit was run once, at tt with ideal bias laws on an early ladder revision, and not rerun on the final circuit. Hold the code static between changes and change it at most once per microsecond.
-- **Decoder timing.** The code pins are timed against a virtual clock of 520.8 ns, one sample of the receiver's 1.92 MS/s, with 20 % of it for the AGC's register and wiring and 50 % left for the ladder. The stock ORFS flow at the slow and fast Liberty corners with a 5 % derate gives FLOW_SETUP ns of setup slack, FLOW_HOLD ns of hold slack and no routing violation.
-- **Mixer-input load.** Every figure assumes the load in the operating conditions: 2 pF in series, then 1 kohm in parallel with 150 fF. rf_out sits at about vdd - 0.38 V, so the series capacitor is required. A lighter load raises the gain and lowers the VGA's pole pair toward the high band.
+- **Code changes and bit skew.** The ladder's tap drivers break before they make, and vsteer slews through 25 kohm into 4.6 pF (about 115 ns at tt), so a change such as 3 to 4 that passes through other codes while the bits skew stays within the two end gains. The code_change bench steps 7 to 0, 0 to 7, 7 to 3, 3 to 4 and 4 to 3 and settles within 853 ns. A 0.5 ns skew of the top bit was run once, at tt with ideal bias laws on an early ladder revision, and not rerun on the final circuit. Hold the code static between changes and change it at most once per microsecond.
+- **Decoder timing.** The code pins are timed against a virtual clock of 520.8 ns, one sample of the receiver's 1.92 MS/s, with 20 % of it for the AGC's register and wiring and 50 % left for the ladder. The stock ORFS flow at the slow and fast Liberty corners with a 5 % derate gives 155.43 ns of setup slack, 364.73 ns of hold slack and no routing violation.
+- **Mixer-input load.** Every figure assumes the load in the operating conditions: 2 pF in series, then 1 kohm in parallel with 150 fF. rf_out sits at about vdd - 0.38 V, so the mixer input must be AC coupled, as the 2 pF of this load is. The VGA block of the model is fitted into this load only.
 - **Area.** lna_core is drawn: 55.36 x 10.40 um (576 um2). The rest is not drawn. Its MIM capacitors sum to about 0.044 mm2 (Cin 24 pF alone 0.016 mm2), so we estimate the whole front end at 0.06 to 0.08 mm2 with its devices and wiring. The decoder's ORFS core is 59.5 x 56.7 um, set by the stock power grid's minimum, for 12 cells. Area is reported and never binding.
 - **Supply.** 7.36 mW at tt (LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA, extracted, power bench).
 
