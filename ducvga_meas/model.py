@@ -74,16 +74,17 @@ def load_tran(folder, name, names):
 
 
 def gains_at(freq, vin, vout):
-    return {label: float(sparams.db20(vout[pick.nearest_index(freq, target)] / vin[pick.nearest_index(freq, target)]))
-            for target, label in GAIN_FREQS}
+    indices = {label: pick.nearest_index(freq, target) for target, label in GAIN_FREQS}
+    return {label: float(sparams.db20(vout[index] / vin[index])) for label, index in indices.items()}
 
 
 def tone_phasors(time, signals):
     """Phasors at f1, f2 and both IM3 products, with the window and bins of the two-tone benches.
 
-    Returns (input phasors at f1 and f2, output phasors at f1, f2 and the products, floor).
+    The record and its floor are checked as the two-tone benches check them. Returns the input
+    phasors at f1 and f2, and the output phasors at f1, f2 and the two products.
     """
-    source, fundamental, im3, floor = twotone.two_tone_amplitudes(time, signals[0], signals[1], F1, F2, WINDOW)
+    _, _, im3, floor = twotone.two_tone_amplitudes(time, signals[0], signals[1], F1, F2, WINDOW)
     if np.min(im3) < twotone.FLOOR_MARGIN * floor:
         raise MeasError(f"IM3 product {np.min(im3):.3g} V is within {20 * np.log10(twotone.FLOOR_MARGIN):.0f} dB "
                         f"of the {floor:.3g} V in the empty bins beside it")
