@@ -42,3 +42,15 @@ xlad ilad sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vcas vsteer vdd vss steer_ladd
 xdec code2 code1 code0 sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 vdd vss code_decoder
 xcode code2 code1 code0 vss code_drive code={code} level={vdd}
 .ends
+
+* VGA TWO-TONE
+* Two equal tones at 900 and 950 MHz from the LNA's Thevenin equivalent, whose rsrc and csrc
+* the deck's source.spice gives, into the VGA block and the mixer input.
+.subckt vga_tones in mix vdd vss tone=1m code=7
+Vt1 t1 vss dc 0 sin(0 {tone} 900e6 0 0 0)
+Vt2 src t1 dc 0 sin(0 {tone} 950e6 0 0 0)
+Rs src in {rsrc}
+Cs src in {csrc}
+xvga in out vdd vss vga_block code={code}
+xload out mix vss mixer_load
+.ends

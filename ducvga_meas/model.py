@@ -53,6 +53,11 @@ def run(deck, folder, params=None):
         (folder / name).write_text("".join(f".param {key}={value:.9g}\n" for key, value in values.items()))
     text = (DECKS / f"{deck}.sp").read_text().replace("$ROOT", str(ROOT)).replace("$OSDI", str(OSDI))
     (folder / f"{deck}.sp").write_text(text)
+    simulate(folder, deck)
+
+
+def simulate(folder, deck):
+    """Runs DECK.sp in folder with ngspice, failing on its exit status or any error in its log."""
     env = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", f"{deck}.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr

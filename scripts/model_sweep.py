@@ -2,7 +2,6 @@
 """P1dB and IIP3 of the Verilog-A chain for every code at every corner, from the model bench's cards."""
 import argparse
 import csv
-import os
 import re
 import subprocess
 import sys
@@ -38,11 +37,7 @@ def vga_tones_deck():
     mid codes, whose IM3 is smallest, too close to that floor, so here the window opens late.
     """
     lines = ["* ducvga model sweep: the VGA alone two-tone at every code", ".include corner.spice",
-             ".include source.spice", f".include {ROOT}/benches/fixture.inc", "Vdd vdd 0 {vdd}",
-             ".subckt vga_tones in mix vdd vss tone=1m code=7",
-             f"Vt1 t1 vss dc 0 sin(0 {{tone}} {F1:g} 0 0 0)", f"Vt2 src t1 dc 0 sin(0 {{tone}} {F2:g} 0 0 0)",
-             "Rs src in {rsrc}", "Cs src in {csrc}", "xvga in out vdd vss vga_block code={code}",
-             "xload out mix vss mixer_load", ".ends"]
+             ".include source.spice", f".include {ROOT}/benches/fixture.inc", "Vdd vdd 0 {vdd}"]
     saves, writes = [], []
     for code in CODES:
         for level in ("high", "low"):
@@ -179,11 +174,10 @@ def main():
     if not osdi.is_file():
         raise SystemExit(f"{osdi} is missing (make model)")
     def ngspice(folder, name):
-        run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                             env=dict(os.environ, PDK="ihp-sg13g2"))
-        (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-        if run.returncode != 0 or re.search(r"^Error|error:", run.stdout + run.stderr, re.M):
-            raise SystemExit(f"ngspice {name}.sp failed, see {folder / (name + '.log')}")
+        try:
+            model.simulate(folder, name)
+        except MeasError as error:
+            raise SystemExit(str(error)) from None
 
     # VGA TWO-TONES PER CODE
     folders = {}

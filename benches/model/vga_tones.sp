@@ -7,15 +7,6 @@
 * VGA input for -35 and -45 dBm at the port.
 Vdd vdd 0 {vdd}
 
-.subckt vga_tones in mix vdd vss tone=1m code=7
-Vt1 t1 vss dc 0 sin(0 {tone} 900e6 0 0 0)
-Vt2 src t1 dc 0 sin(0 {tone} 950e6 0 0 0)
-Rs src in {rsrc}
-Cs src in {csrc}
-xvga in out vdd vss vga_block code={code}
-xload out mix vss mixer_load
-.ends
-
 xh7 inh7 mixh7 vdd 0 vga_tones tone={vga_high} code=7
 xl7 inl7 mixl7 vdd 0 vga_tones tone={vga_low} code=7
 
