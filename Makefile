@@ -9,7 +9,7 @@ KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 NETLIST := build/netlist
 
-ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
+ANALOG_CELLS := rf_pad lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
 .PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model model-sweep

@@ -137,13 +137,13 @@ C {lab_pin.sym} 400 170 0 1 {name=l49 lab=cy}
 C {lab_pin.sym} 400 230 0 1 {name=l50 lab=vss}
 T {about 75 fF} 440 240 0 0 0.2 0.2 {}
 T {OUTPUTS} 1200 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M5 l=4u w=132u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M5 l=4u w=284u ng=71 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l52 lab=pg}
 C {lab_pin.sym} 1220 -270 0 1 {name=l53 lab=ivga}
 C {lab_pin.sym} 1220 -300 0 1 {name=l54 lab=vdd}
 T {33 core fingers} 1140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -300 0 0 {name=M6 l=4u w=148u ng=37 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -300 0 0 {name=M6 l=4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 -330 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1430 -300 0 0 {name=l56 lab=pc}
 C {lab_pin.sym} 1470 -270 0 1 {name=l57 lab=ivga}
@@ -161,13 +161,13 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=pc}
 C {lab_pin.sym} 2020 -270 0 1 {name=l65 lab=ilad}
 C {lab_pin.sym} 2020 -300 0 1 {name=l66 lab=vdd}
 T {9 loop fingers} 1940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=112u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=692u ng=173 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 -300 0 0 {name=l68 lab=pg}
 C {lab_pin.sym} 2320 -270 0 1 {name=l69 lab=ilna}
 C {lab_pin.sym} 2320 -300 0 1 {name=l70 lab=vdd}
 T {28 core fingers} 2240 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=164u ng=41 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=1012u ng=253 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 -330 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 2530 -300 0 0 {name=l72 lab=pc}
 C {lab_pin.sym} 2570 -270 0 1 {name=l73 lab=ilna}

@@ -5,13 +5,17 @@ V {}
 S {}
 E {}
 T {DUCVGA} -400 -400 0 0 0.4 0.4 {}
-T {Receive chain: LNA, current-steering VGA, gain-step ladder, reference and the
+T {Receive chain: RF input pad, LNA, current-steering VGA, gain-step ladder, reference and the
 3-to-8 gain-code decoder. The top level holds no devices of its own.} -400 -360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -400 950 0 0 0.3 0.3 {}
 T {The RF nets carry their estimated routing inside lna and vga_core. The bias nets between blocks
 (ilna, iaux, ivga, ilad, vcas) are static and decoupled inside their blocks, and the code and select
 nets are static logic, so no wire load is added at this level. vsteer moves at a code change, slewed
 through 25 kohm into 4.6 pF, and its routing estimate is carried in the ladder.} -400 990 0 0 0.2 0.2 {}
+C {rf_pad.sym} -500 0 0 0 {name=xpad}
+C {lab_pin.sym} -560 -20 0 0 {name=l30 lab=rf_in}
+C {lab_pin.sym} -560 0 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} -560 20 0 0 {name=l32 lab=vss}
 C {lna.sym} -200 0 0 0 {name=xlna}
 C {lab_pin.sym} -260 -40 0 0 {name=l1 lab=rf_in}
 C {lab_pin.sym} -140 -40 0 0 {name=l2 lab=lna_out}

@@ -17,9 +17,22 @@ Routing at about 0.1 fF/um: 300 um to the pad on rf_in, 100 um on g, 150 um on o
 Each is a route or plate outside lna_core, between the core and the capacitors, RL and the pad, so the
 core's extraction, which covers only its own wiring, leaves all of them in place.} -400 540 0 0 0.2 0.2 {}
 C {lna_core.sym} 0 0 0 0 {name=xcore}
-C {lab_pin.sym} -60 -40 0 0 {name=l1 lab=g}
-C {lab_pin.sym} -60 -20 0 0 {name=l2 lab=gn}
-C {lab_pin.sym} -60 0 0 0 {name=l3 lab=ga}
+C {lab_pin.sym} -60 -40 0 0 {name=l1 lab=gate_p}
+C {lab_pin.sym} -60 -20 0 0 {name=l2 lab=gate_n}
+C {lab_pin.sym} -60 0 0 0 {name=l3 lab=gate_a}
+T {GATE RESISTANCE} 700 -400 0 0 0.3 0.3 {}
+T {Extraction is capacitance only, so the drawn gate resistance of each device is placed here as its
+estimate, at the core's gate pins. RGP also sits in series with RF, which in the drawing meets the
+PMOS gate strap at its end; at a few ohms against 440 ohm that is negligible.} 700 -360 0 0 0.2 0.2 {}
+C {devices/res.sym} 700 -200 0 0 {name=RGP value="1.6 tc1=3.3e-3" m=1}
+C {lab_pin.sym} 700 -230 0 0 {name=l45 lab=g}
+C {lab_pin.sym} 700 -170 0 0 {name=l46 lab=gate_p}
+C {devices/res.sym} 850 -200 0 0 {name=RGN value="2.0 tc1=3.3e-3" m=1}
+C {lab_pin.sym} 850 -230 0 0 {name=l47 lab=gn}
+C {lab_pin.sym} 850 -170 0 0 {name=l48 lab=gate_n}
+C {devices/res.sym} 1000 -200 0 0 {name=RGA value="18 tc1=3.3e-3" m=1}
+C {lab_pin.sym} 1000 -230 0 0 {name=l49 lab=ga}
+C {lab_pin.sym} 1000 -170 0 0 {name=l50 lab=gate_a}
 C {lab_pin.sym} 60 -40 0 0 {name=l4 lab=out}
 C {lab_pin.sym} -60 20 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -60 40 0 0 {name=l6 lab=vss}
@@ -46,7 +59,7 @@ C {sg13g2_pr/rppd.sym} -100 200 0 0 {name=Rba w=0.5e-6 l=38.6e-6 model=rppd body
 T {20 kohm aux gate bias} -80 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 170 0 0 {name=l15 lab=iaux}
 C {lab_pin.sym} -100 230 0 0 {name=l16 lab=ga}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=2.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {main NMOS replica, 1:80 of MN: 50 uA
 sets 4.2 mA at MN's drain voltage} -260 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 320 0 0 {name=l17 lab=ilna}
@@ -76,7 +89,7 @@ C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Crl model=cap_cmim w=82e-6 l=82e-6 
 T {10 pF AC ground for RL} 320 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 70 0 0 {name=l31 lab=nrl}
 C {lab_pin.sym} 300 130 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=13.4e-6 l=13.4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
 T {0.16 pF + 30 fF} -280 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 620 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} -300 680 0 0 {name=l34 lab=vss}

@@ -33,14 +33,14 @@ T {20 ohm degeneration: gm Rs near 0.4
 for linearity, 13u wide for 1.9 mA hot} 40 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 300 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 20 360 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M1R l=0.13u w=3.7u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M1R l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1 replica, 1/36 of M1: 50 uA sets
 1.67 mA with M1 at its lower VDS} -260 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 170 0 0 {name=l11 lab=vb1}
 C {lab_pin.sym} -320 200 0 0 {name=l12 lab=vb1}
 C {lab_pin.sym} -280 230 0 0 {name=l13 lab=srep}
 C {lab_pin.sym} -280 200 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} -280 330 0 0 {name=Rs1R w=1e-6 l=2.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -280 330 0 0 {name=Rs1R w=1e-6 l=1.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 T {717 ohm, 36 x Rs1} -260 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 300 0 0 {name=l15 lab=srep}
 C {lab_pin.sym} -280 360 0 0 {name=l16 lab=vss}
