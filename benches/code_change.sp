@@ -3,7 +3,9 @@
 .include $ROOT/benches/fixture.inc
 
 * Codes 7, 0, 7, 3, 4, 3, changing at 0.3, 1.4, 1.9, 3.0 and 3.6 us with 100 ps edges.
-* The post takes the same sequence and times.
+* The post takes the same sequence and times. It judges settling and excursion against each
+* code's static gain from the short runs at the end, not against the end of its interval, which
+* still drifts by up to 0.2 dB at ss_cold.
 Vdd vdd 0 {vdd}
 Vport src 0 dc 0 sin(0 6.325m 900e6 0 0 0)
 Rport src rf_in 50
@@ -29,5 +31,24 @@ tran 60p 4.2u 0 60p
 let vin = v(rf_in)
 let vmix = v(mix)
 wrdata code_change.dat vin vmix
+
+* STATIC GAINS
+* Each code visited runs 100 ns from its own operating point, with the drive held through the same
+* 1 kohm and the same tone, step and tolerance. The reference must come from a transient because
+* these steps read the gain about 0.17 dB under .ac. The tone is steady after about 15 ns. Every
+* vector is set again in each pass, because each tran leaves a new current plot.
+foreach code 7 0 3 4
+  let level = @vdd[dc]
+  let bit2 = level*floor($code/4)
+  let bit1 = level*(floor($code/2) - 2*floor($code/4))
+  let bit0 = level*($code - 2*floor($code/2))
+  alter @vb2[pwl] = [ 0 $&bit2 100n $&bit2 ]
+  alter @vb1[pwl] = [ 0 $&bit1 100n $&bit1 ]
+  alter @vb0[pwl] = [ 0 $&bit0 100n $&bit0 ]
+  tran 60p 100n 0 60p
+  let vin = v(rf_in)
+  let vmix = v(mix)
+  wrdata code_change_static_{$code}.dat vin vmix
+end
 .endc
 .end

@@ -4,7 +4,9 @@ from . import MeasError
 
 POINTS_PER_PERIOD = 32
 MIN_STEPS_PER_PERIOD = 16  # coarsest simulator step accepted, per tone period
-FINAL_SPAN = 50e-9  # end of each code's interval averaged for its final gain
+FINAL_SPAN = 50e-9  # end of a record or interval averaged for its gain
+STATIC_LEAD = 40e-9  # shortest tone start-up ahead of a static run's window
+STEADY_DB = 0.01  # largest change between the halves of a static run's window
 
 
 def gain_envelope(time, vin, vout, freq, points_per_period=POINTS_PER_PERIOD):
@@ -49,16 +51,38 @@ def final_gain(centre, gain, stop, span=FINAL_SPAN):
     return float(np.mean(gain[window]))
 
 
-def code_change(centre, gain, start, stop, before, tolerance_db=0.5):
-    """Settling time and excursion of one code change at start, held until stop.
+def static_gain(centre, gain, span=FINAL_SPAN, lead=STATIC_LEAD, steady_db=STEADY_DB):
+    """Gain of a run at one static code, from the last span of its envelope.
 
-    before is the settled gain of the old code. The settling time runs from start to the end
-    of the last period whose gain lies more than tolerance_db from the final gain. The
-    excursion is how far the gain goes beyond the span between the old and the new gain.
+    The run must give the tone at least lead before the window, and the two halves of the window
+    must agree within steady_db, so that a record too short or still drifting fails.
+    """
+    centre, gain = np.asarray(centre, dtype=float), np.asarray(gain, dtype=float)
+    if len(centre) < 2:
+        raise MeasError("static run holds fewer than two periods")
+    half_period = (centre[1] - centre[0]) / 2
+    stop = float(centre[-1] + half_period)
+    length = stop - (centre[0] - half_period)
+    if length < lead + span:
+        raise MeasError(f"static run of {length:g} s is shorter than {lead + span:g} s (start-up and window)")
+    early = final_gain(centre, gain, stop - span / 2, span / 2)
+    late = final_gain(centre, gain, stop, span / 2)
+    if abs(late - early) > steady_db:
+        raise MeasError(f"static gain moves {late - early:+.3g} dB over its last {span:g} s, "
+                        f"more than {steady_db} dB")
+    return final_gain(centre, gain, stop, span)
+
+
+def code_change(centre, gain, start, stop, before, after, tolerance_db=0.5):
+    """Settling time, excursion and residual of one code change at start, held until stop.
+
+    before and after are the static gains of the old and the new code. The settling time runs
+    from start to the end of the last period whose gain lies more than tolerance_db from after.
+    The excursion is how far the gain goes beyond the span between before and after, and the
+    residual is how far the end of the interval still lies from after (signed).
     """
     if not start < stop:
         raise MeasError(f"code change at {start:g} s does not precede its end at {stop:g} s")
-    after = final_gain(centre, gain, stop)
     inside = (centre > start) & (centre <= stop)
     if not np.any(inside):
         raise MeasError(f"no period between {start:g} and {stop:g} s")
@@ -67,9 +91,10 @@ def code_change(centre, gain, start, stop, before, tolerance_db=0.5):
 
     outside = np.abs(values - after) > tolerance_db
     if outside[-1]:
-        raise MeasError(f"gain has not settled within {tolerance_db} dB by {stop:g} s")
+        raise MeasError(f"gain has not settled within {tolerance_db} dB of its static {after:.3f} dB by {stop:g} s")
     settle = float(times[np.flatnonzero(outside)[-1]] + half_period - start) if np.any(outside) else 0.0
 
     low, high = min(before, after), max(before, after)
     excursion = float(max(np.max(values) - high, low - np.min(values), 0.0))
-    return settle, excursion, after
+    residual = final_gain(centre, gain, stop) - after
+    return settle, excursion, residual

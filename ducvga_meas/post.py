@@ -125,8 +125,15 @@ def lna_ip3(args):
             ("slope_on", figures["slope_on"]), ("slope_off", figures["slope_off"])]
 
 
+def envelope(name, freq):
+    time, vin, vmix = wrdata.load(data_file(name), "time", ["vin", "vmix"], complex_values=False)
+    try:
+        return codestep.gain_envelope(time, vin, vmix, freq)
+    except MeasError as error:
+        raise MeasError(f"{name}: {error}") from None
+
+
 def code_change(args):
-    time, vin, vmix = wrdata.load(data_file("code_change.dat"), "time", ["vin", "vmix"], complex_values=False)
     try:
         codes = [int(code) for code in args.codes.split(",")]
         times = [float(value) for value in args.times.split(",")]
@@ -137,16 +144,30 @@ def code_change(args):
     if len(times) != len(codes) - 1 or any(later <= earlier for earlier, later in zip(times, times[1:] + [args.stop])):
         raise MeasError(f"--times needs one rising time for each code change, all before --stop {args.stop:g}")
 
-    centre, gain = codestep.gain_envelope(time, vin, vmix, args.freq)
-    before = codestep.final_gain(centre, gain, times[0])
-    figures, settles, excursions = [], [], []
+    # Static references, one run for each code visited
+    static = {}
+    for code in dict.fromkeys(codes):
+        name = f"code_change_static_{code}.dat"
+        static_centre, static_values = envelope(name, args.freq)
+        try:
+            static[code] = codestep.static_gain(static_centre, static_values)
+        except MeasError as error:
+            raise MeasError(f"{name}: {error}") from None
+
+    centre, gain = envelope("code_change.dat", args.freq)
+    start_residual = codestep.final_gain(centre, gain, times[0]) - static[codes[0]]
+    figures, settles, excursions, residuals = [("residual_start_db", start_residual)], [], [], [start_residual]
     for (old, new), start, stop in zip(zip(codes, codes[1:]), times, times[1:] + [args.stop]):
-        settle, excursion, before = codestep.code_change(centre, gain, start, stop, before)
-        figures += [(f"settle_{old}to{new}_ns", settle * 1e9), (f"excursion_{old}to{new}_db", excursion)]
+        settle, excursion, residual = codestep.code_change(centre, gain, start, stop, static[old], static[new])
+        figures += [(f"settle_{old}to{new}_ns", settle * 1e9), (f"excursion_{old}to{new}_db", excursion),
+                    (f"residual_{old}to{new}_db", residual)]
         settles.append(settle)
         excursions.append(excursion)
+        residuals.append(residual)
     figures += [("settle_max_ns", max(settles) * 1e9), ("excursion_max_db", max(excursions)),
-                ("gain_final_db", before)]
+                ("residual_max_db", max(abs(value) for value in residuals)),
+                ("gain_final_db", codestep.final_gain(centre, gain, args.stop))]
+    figures += [(f"gain_static_db_c{code}", value) for code, value in sorted(static.items())]
     return figures
 
 # COMMAND LINE

@@ -35,8 +35,8 @@ def test_settling_and_excursion_of_an_exponential_step():
 
     time, vin, vout = record(gain, 1.1e-6)
     centre, values = codestep.gain_envelope(time, vin, vout, FREQ)
-    settle, excursion, after = codestep.code_change(centre, values, start, 1.1e-6, 20.0)
-    assert after == pytest.approx(8.0, abs=1e-3)
+    settle, excursion, residual = codestep.code_change(centre, values, start, 1.1e-6, 20.0, 8.0)
+    assert residual == pytest.approx(0.0, abs=1e-3)
     assert settle == pytest.approx(tau * np.log(5), abs=1.5e-9)
     assert excursion == pytest.approx(1.5, abs=1e-3)
 
@@ -47,8 +47,8 @@ def test_excursion_counts_both_directions():
     rise[20] = 11.5
     fall = np.where(centre < 10e-9, 10.0, 4.0)
     fall[20] = 3.0
-    _, up, _ = codestep.code_change(centre, rise, 10e-9, 99e-9, 4.0)
-    _, down, _ = codestep.code_change(centre, fall, 10e-9, 99e-9, 10.0)
+    _, up, _ = codestep.code_change(centre, rise, 10e-9, 99e-9, 4.0, 10.0)
+    _, down, _ = codestep.code_change(centre, fall, 10e-9, 99e-9, 10.0, 4.0)
     assert up == pytest.approx(1.5)
     assert down == pytest.approx(1.0)
 
@@ -57,7 +57,45 @@ def test_gain_that_never_settles_fails():
     centre = np.arange(100) * 1e-9
     gain = np.where(centre < 10e-9, 4.0, 10.0 + np.sin(centre * 1e9))
     with pytest.raises(MeasError, match="not settled"):
-        codestep.code_change(centre, gain, 10e-9, 99e-9, 4.0)
+        codestep.code_change(centre, gain, 10e-9, 99e-9, 4.0, 10.0)
+
+
+def test_drift_that_its_own_window_reads_as_settled():
+    # 20 dB to 8 dB, landing at 8.9 dB and drifting down with a 400 ns time constant. Against the
+    # static 8 dB the change settles once 0.9 exp(-t/400 ns) falls to 0.5, at 235.1 ns, and the
+    # interval ends 0.9 exp(-2.5) = 0.074 dB high. Against the mean of its last 50 ns (8.078 dB)
+    # it would read settled at 176 ns.
+    start, stop, tau = 100e-9, 1.1e-6, 400e-9
+
+    def gain(t):
+        return np.where(t < start, 20.0, 8.0 + 0.9 * np.exp(-np.clip(t - start, 0, None) / tau))
+
+    centre, values = codestep.gain_envelope(*record(gain, stop), FREQ)
+    settle, excursion, residual = codestep.code_change(centre, values, start, stop, 20.0, 8.0)
+    assert settle == pytest.approx(tau * np.log(1.8), abs=1.5e-9)
+    assert residual == pytest.approx(0.9 * np.exp(-2.5) * (tau / 50e-9) * (np.exp(50e-9 / tau) - 1), abs=2e-3)
+    assert excursion == 0.0
+
+    window = codestep.final_gain(centre, values, stop)
+    settle_window, _, _ = codestep.code_change(centre, values, start, stop, 20.0, window)
+    assert settle_window == pytest.approx(176e-9, abs=2e-9)
+
+
+def test_static_gain_of_a_steady_run_and_its_start_up():
+    # A tone start-up of 1 dB that decays with a 3 ns time constant is left out.
+    time, vin, vout = record(lambda t: 12.3 - np.exp(-t / 3e-9), 100e-9)
+    assert codestep.static_gain(*codestep.gain_envelope(time, vin, vout, FREQ)) == pytest.approx(12.3, abs=1e-3)
+
+
+@pytest.mark.parametrize("gain, stop, message", [
+    (lambda t: 12.3 + 0 * t, 80e-9, "shorter than 9e-08 s"),
+    (lambda t: 12.3 + 1e6 * t, 100e-9, "moves \\+0.025 dB"),
+    (lambda t: 12.3 - 1e6 * t, 100e-9, "moves -0.025 dB"),
+])
+def test_static_run_too_short_or_drifting_fails(gain, stop, message):
+    centre, values = codestep.gain_envelope(*record(gain, stop), FREQ)
+    with pytest.raises(MeasError, match=message):
+        codestep.static_gain(centre, values)
 
 
 def test_coarse_or_garbled_records_fail():
@@ -72,37 +110,107 @@ def test_coarse_or_garbled_records_fail():
         codestep.gain_envelope(time, vin, vout, FREQ)
 
 
-def test_post_reports_every_change_and_the_worst(tmp_path, monkeypatch):
-    # 7 to 0 settles in 300 ns, 0 to 7 in 100 ns: the worst must be 300 ns whichever comes first.
-    for order in ((300e-9, 100e-9), (100e-9, 300e-9)):
-        start, interval = 0.2e-6, 0.8e-6
+# POST
 
-        def gain(t):
-            first = (t >= start) & (t < start + order[0])
-            second = (t >= start + interval) & (t < start + interval + order[1])
-            level = np.where(t < start, 20.0, np.where(t < start + interval, 5.0, 20.0))
-            return np.where(first | second, 12.5, level)
+def save(folder, name, gain_db, stop):
+    time, vin, vout = record(gain_db, stop)
+    np.savetxt(folder / name, np.column_stack([time, vin, vout]), header="time vin vmix", comments=" ")
 
-        time, vin, vout = record(gain, start + 2 * interval)
-        data = np.column_stack([time, vin, vout])
-        np.savetxt(tmp_path / "code_change.dat", data, header="time vin vmix", comments=" ")
-        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-        args = post.parser().parse_args(
-            ["code_change", "--codes", "7,0,7", "--times", f"{start},{start + interval}",
-             "--stop", str(start + 2 * interval)])
-        figures = dict(post.code_change(args))
-        assert figures["settle_7to0_ns"] == pytest.approx(order[0] * 1e9, abs=2)
-        assert figures["settle_0to7_ns"] == pytest.approx(order[1] * 1e9, abs=2)
-        assert figures["settle_max_ns"] == pytest.approx(300, abs=2)
-        assert figures["gain_final_db"] == pytest.approx(20.0, abs=1e-3)
+
+def save_static(folder, gains, stop=100e-9):
+    for code, value in gains.items():
+        save(folder, f"code_change_static_{code}.dat", lambda t, value=value: value + 0 * t, stop)
+
+
+START, INTERVAL = 0.2e-6, 0.8e-6
+SEQUENCE = ["--codes", "7,0,7", "--times", f"{START},{START + INTERVAL}", "--stop", f"{START + 2 * INTERVAL}"]
+
+
+def two_changes(first, second):
+    """7 to 0 and back; each interval holds 12.5 dB for a while and ends at a given offset."""
+    def gain(t):
+        level = np.where(t < START, 20.0, np.where(t < START + INTERVAL, 5.0 + first[1], 20.0 + second[1]))
+        early = (t >= START) & (t < START + first[0])
+        late = (t >= START + INTERVAL) & (t < START + INTERVAL + second[0])
+        return np.where(early | late, 12.5, level)
+    return gain
+
+
+def figures_of(folder, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return dict(post.code_change(post.parser().parse_args(["code_change", *SEQUENCE])))
+
+
+@pytest.mark.parametrize("first, second", [((300e-9, 0.2), (100e-9, -0.1)), ((100e-9, -0.1), (300e-9, 0.2))])
+def test_post_judges_each_change_against_the_static_gains(tmp_path, monkeypatch, first, second):
+    # Code 7 is 20 dB and code 0 is 5 dB from their static runs. The worst change and the
+    # largest residual must be found whichever interval holds them.
+    save_static(tmp_path, {7: 20.0, 0: 5.0})
+    save(tmp_path, "code_change.dat", two_changes(first, second), START + 2 * INTERVAL)
+    figures = figures_of(tmp_path, monkeypatch)
+    assert figures["settle_7to0_ns"] == pytest.approx(first[0] * 1e9, abs=2)
+    assert figures["settle_0to7_ns"] == pytest.approx(second[0] * 1e9, abs=2)
+    assert figures["residual_7to0_db"] == pytest.approx(first[1], abs=1e-3)
+    assert figures["residual_0to7_db"] == pytest.approx(second[1], abs=1e-3)
+    assert figures["residual_start_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["settle_max_ns"] == pytest.approx(300, abs=2)
+    assert figures["residual_max_db"] == pytest.approx(0.2, abs=1e-3)
+    assert figures["excursion_max_db"] == pytest.approx(max(-first[1], second[1], 0.0), abs=1e-3)
+    assert figures["gain_static_db_c7"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["gain_static_db_c0"] == pytest.approx(5.0, abs=1e-3)
+    assert figures["gain_final_db"] == pytest.approx(20.0 + second[1], abs=1e-3)
+
+
+def test_post_excursion_beyond_unequal_static_gains(tmp_path, monkeypatch):
+    # Intervals that end 0.3 dB past their static gain count it as excursion, above 20 dB on the
+    # way up and below 5 dB on the way down.
+    save_static(tmp_path, {7: 20.0, 0: 5.0})
+    save(tmp_path, "code_change.dat", two_changes((50e-9, -0.3), (50e-9, 0.0)), START + 2 * INTERVAL)
+    figures = figures_of(tmp_path, monkeypatch)
+    assert figures["excursion_7to0_db"] == pytest.approx(0.3, abs=1e-3)
+    assert figures["excursion_0to7_db"] == pytest.approx(0.0, abs=1e-3)
+
+    save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.3)), START + 2 * INTERVAL)
+    figures = figures_of(tmp_path, monkeypatch)
+    assert figures["excursion_7to0_db"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["excursion_0to7_db"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_post_with_static_gains_swapped_fails(tmp_path, monkeypatch, capsys):
+    save_static(tmp_path, {7: 5.0, 0: 20.0})
+    save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["code_change", *SEQUENCE]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "not settled within 0.5 dB of its static 20.000 dB" in captured.err
+
+
+def test_post_fails_without_a_static_record(tmp_path, monkeypatch, capsys):
+    save_static(tmp_path, {7: 20.0})
+    save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["code_change", *SEQUENCE]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "code_change_static_0.dat: cannot read" in captured.err
+
+
+def test_post_fails_on_a_short_static_record(tmp_path, monkeypatch, capsys):
+    save_static(tmp_path, {7: 20.0})
+    save_static(tmp_path, {0: 5.0}, stop=60e-9)
+    save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["code_change", *SEQUENCE]) == 1
+    assert "code_change_static_0.dat: static run of" in capsys.readouterr().err
 
 
 def test_post_fails_without_its_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["code_change"]) == 1
+    save_static(tmp_path, {7: 20.0, 0: 5.0})
+    assert post.main(["code_change", *SEQUENCE]) == 1
     (tmp_path / "code_change.dat").write_text(" time vin vmix\n 0 1 x\n")
-    assert post.main(["code_change"]) == 1
-    time, vin, vout = record(lambda t: 0 * t, 2e-6)
-    np.savetxt(tmp_path / "code_change.dat", np.column_stack([time, vin, vout]), header="time vin vmix", comments=" ")
+    assert post.main(["code_change", *SEQUENCE]) == 1
+    save(tmp_path, "code_change.dat", lambda t: 0 * t, 2e-6)
     assert post.main(["code_change", "--codes", "7,0,7", "--times", "1e-6,0.5e-6", "--stop", "2e-6"]) == 1
     assert post.main(["code_change", "--codes", "7,9", "--times", "1e-6", "--stop", "2e-6"]) == 1
