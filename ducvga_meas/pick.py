@@ -7,10 +7,25 @@ MIN_BAND_POINTS = 3
 EDGE_TOLERANCE = 1e-9  # relative, so that a printed edge frequency still counts as inside
 
 
-def band_mask(freq, bands=BANDS, min_points=MIN_BAND_POINTS):
+def edge_index(freq, target, tolerance=EDGE_TOLERANCE):
+    """Index of the point at target, which must be a point of the sweep and not only near one."""
+    freq = np.asarray(freq, dtype=float)
+    if freq.size == 0:
+        raise MeasError(f"no frequency points to pick {target / 1e6:g} MHz from")
+    index = int(np.argmin(np.abs(freq - target)))
+    if abs(freq[index] - target) > tolerance * target:
+        raise MeasError(f"sweep has no point at {target / 1e6:g} MHz (nearest {freq[index] / 1e6:.9g} MHz)")
+    return index
+
+
+def band_mask(freq, bands=BANDS, min_points=MIN_BAND_POINTS, edges=False):
+    """Points inside the bands, edges included; with edges, each edge must be a point of the sweep."""
     freq = np.asarray(freq, dtype=float)
     mask = np.zeros(freq.shape, dtype=bool)
     for low, high in bands:
+        if edges:
+            edge_index(freq, low)
+            edge_index(freq, high)
         inside = (freq >= low * (1 - EDGE_TOLERANCE)) & (freq <= high * (1 + EDGE_TOLERANCE))
         count = int(np.count_nonzero(inside))
         if count < min_points:

@@ -30,6 +30,36 @@ def test_sweep_short_of_a_band_edge_fails(freq, band):
         pick.band_mask(freq)
 
 
+def test_edges_must_be_points_of_the_sweep():
+    # The old 301-point sweep lacks 729 MHz, and its 730 MHz point is 0.14 % away.
+    freq = np.linspace(0.7e9, 2.2e9, 301)
+    assert np.count_nonzero(pick.band_mask(freq)) == 121
+    with pytest.raises(MeasError, match="no point at 729 MHz \\(nearest 730 MHz\\)"):
+        pick.band_mask(freq, edges=True)
+    with pytest.raises(MeasError, match="no point at 729 MHz"):
+        pick.edge_index(freq, 729e6)
+
+    freq = np.concatenate([np.linspace(729e6, 960e6, 78), np.linspace(1805e6, 2170e6, 74)])
+    assert np.count_nonzero(pick.band_mask(freq, edges=True)) == 152
+    assert [pick.edge_index(freq, edge) for edge in (729e6, 960e6, 1805e6, 2170e6)] == [0, 77, 78, 151]
+
+
+@pytest.mark.parametrize("edge", [729e6, 960e6, 1805e6, 2170e6])
+def test_edge_point_tolerance(edge):
+    freq = np.array([729e6, 800e6, 960e6, 1805e6, 1900e6, 2170e6])
+    index = list(freq).index(edge)
+    for offset in (5e-10, -5e-10):
+        near = freq.copy()
+        near[index] = edge * (1 + offset)
+        assert pick.edge_index(near, edge) == index
+        assert pick.band_mask(near, edges=True).sum() == 6
+    for offset in (2e-9, -2e-9, 1e-6):
+        far = freq.copy()
+        far[index] = edge * (1 + offset)
+        with pytest.raises(MeasError, match=f"no point at {edge / 1e6:g} MHz"):
+            pick.band_mask(far, edges=True)
+
+
 @pytest.mark.parametrize("values", [[3.0, 1.0, 2.0, 5.0], [5.0, 2.0, 1.0, 3.0], [1.0, 3.0, 5.0], [5.0, 3.0, 1.0]])
 def test_worst_picks_in_either_order(values):
     assert pick.worst_min(values) == 1.0
