@@ -12,11 +12,17 @@ xcode code2 code1 code0 0 code_drive code=7 level={vdd}
 .include $ROOT/benches/margins.inc
 
 * The default solver is kept: KLU gives wrong .noise results.
+* One sweep per band with its edges as points, as in the ac bench. Each sweep leaves its
+* integrated plot current, so its spectra are taken from the plot by name.
 .control
 set wr_vecnames
 set wr_singlescale
-noise v(mix) Vport lin 301 0.7e9 2.2e9
+noise v(mix) Vport lin 78 729e6 960e6
 setplot noise1
-wrdata noise.dat inoise_spectrum onoise_spectrum
+wrdata noise_low.dat inoise_spectrum onoise_spectrum
+
+noise v(mix) Vport lin 74 1805e6 2170e6
+setplot noise3
+wrdata noise_high.dat inoise_spectrum onoise_spectrum
 .endc
 .end

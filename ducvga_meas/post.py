@@ -11,6 +11,7 @@ CODES = range(8)
 STABILITY_SPAN = (10e6, 10e9)
 CODE_FREQS = ((900e6, "900"), (1.9e9, "1900"))
 EDGE_FREQS = ((729e6, "729"), (2170e6, "2170"))
+BAND_FILES = ("low", "high")  # one sweep per band, in the order of pick.BANDS
 IP3_LEVELS = ("hi", "lo")
 
 
@@ -21,8 +22,22 @@ def environment(name):
     return value
 
 
+def run_folder():
+    return Path(environment("SIGNOFF_DIR"))
+
+
 def data_file(name):
-    return Path(environment("SIGNOFF_DIR")) / name
+    return run_folder() / name
+
+
+def band_sweep(folder, stem, names, complex_values):
+    """The bands' sweeps of one bench (stem_low.dat and stem_high.dat), joined in frequency order."""
+    parts = [wrdata.load(Path(folder) / f"{stem}_{band}.dat", "frequency", names, complex_values)
+             for band in BAND_FILES]
+    columns = [np.concatenate(column) for column in zip(*parts)]
+    if np.any(np.diff(columns[0]) <= 0):
+        raise MeasError(f"{folder}: {stem}_{BAND_FILES[0]}.dat and {stem}_{BAND_FILES[1]}.dat overlap or are out of order")
+    return columns
 
 
 def temperature():
@@ -36,9 +51,8 @@ def temperature():
 # BENCHES
 
 def ac(args):
-    freq, vsrc, vin, vlna, vmix = wrdata.load(
-        data_file("ac.dat"), "frequency", ["vsrc", "vin", "vlna", "vmix"], complex_values=True)
-    band = pick.band_mask(freq)
+    freq, vsrc, vin, vlna, vmix = band_sweep(run_folder(), "ac", ["vsrc", "vin", "vlna", "vmix"], complex_values=True)
+    band = pick.band_mask(freq, edges=True)
     s11 = sparams.s11_from_zin(sparams.zin_from_port(vsrc[band], vin[band]))
     gain = sparams.db20(vmix[band] / vin[band])
     lna_gain = sparams.db20(vlna[band] / vin[band])
@@ -52,7 +66,7 @@ def ac(args):
     # Band edges: where the droop between the two bands shows
     edge = {}
     for target, label in EDGE_FREQS:
-        index = pick.nearest_index(freq, target, tolerance=0.005)
+        index = pick.edge_index(freq, target)
         edge[label] = float(sparams.db20(vmix[index] / vin[index]))
         figures += [(f"lna_gain_{label}_db", float(sparams.db20(vlna[index] / vin[index]))),
                     (f"gain_{label}_db", edge[label])]
@@ -62,8 +76,8 @@ def ac(args):
 
 def noise_figure(args):
     temp_c = temperature()
-    freq, inoise = wrdata.load(data_file("noise.dat"), "frequency", ["inoise_spectrum"], complex_values=False)
-    band = pick.band_mask(freq)
+    freq, inoise = band_sweep(run_folder(), "noise", ["inoise_spectrum"], complex_values=False)
+    band = pick.band_mask(freq, edges=True)
     return [("nf_max_db", pick.worst_max(noise.nf_db(inoise[band] ** 2, temp_c)))]
 
 

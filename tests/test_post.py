@@ -39,6 +39,15 @@ def db(value):
 # AC
 
 AC_FREQ = np.array([700e6, 729e6, 800e6, 900e6, 960e6, 1.2e9, 1.5e9, 1805e6, 1.9e9, 2.0e9, 2170e6, 2.4e9])
+SPLIT = 1.3e9  # between the low and the high band file
+EDGES = [729e6, 960e6, 1805e6, 2170e6]
+
+
+def write_bands(directory, wrdata_file, stem, freq, vectors):
+    """The bench's two band files, split at SPLIT."""
+    for band, part in (("low", freq < SPLIT), ("high", freq >= SPLIT)):
+        wrdata_file(directory / f"{stem}_{band}.dat", "frequency", freq[part],
+                    {name: values[part] for name, values in vectors.items()})
 
 
 def write_ac(directory, wrdata_file, freq=AC_FREQ, drop=None):
@@ -62,7 +71,7 @@ def write_ac(directory, wrdata_file, freq=AC_FREQ, drop=None):
     phase = np.exp(-1j * freq / 1e9)
     vectors = {"vsrc": vsrc, "vin": vin, "vlna": vin * db(lna) * phase, "vmix": -vin * db(gain) * phase}
     vectors.pop(drop, None)
-    wrdata_file(directory / "ac.dat", "frequency", freq, vectors)
+    write_bands(directory, wrdata_file, "ac", freq, vectors)
 
 
 def test_ac_figures(signoff_env, wrdata_file, capsys):
@@ -82,15 +91,17 @@ def test_ac_figures(signoff_env, wrdata_file, capsys):
     }, abs=1e-4)
 
 
+@pytest.mark.parametrize("edge", EDGES)
+def test_ac_sweep_without_a_band_edge_fails(signoff_env, wrdata_file, capsys, edge):
+    # The edge moved 1 MHz outwards, which the nearest point within 0.5 % would have taken.
+    outwards = -1e6 if edge in (729e6, 1805e6) else 1e6
+    write_ac(signoff_env, wrdata_file, freq=np.where(AC_FREQ == edge, edge + outwards, AC_FREQ))
+    failed(["ac"], capsys, f"sweep has no point at {edge / 1e6:g} MHz (nearest {(edge + outwards) / 1e6:g} MHz)")
+
+
 def test_ac_band_with_two_points_fails(signoff_env, wrdata_file, capsys):
-    write_ac(signoff_env, wrdata_file, freq=AC_FREQ[AC_FREQ < 2.0e9])
+    write_ac(signoff_env, wrdata_file, freq=AC_FREQ[(AC_FREQ != 1.9e9) & (AC_FREQ != 2.0e9)])
     failed(["ac"], capsys, "1805 to 2170 MHz holds 2 points")
-
-
-def test_ac_sweep_short_of_the_band_edge_fails(signoff_env, wrdata_file, capsys):
-    freq = np.concatenate([AC_FREQ[AC_FREQ < 2.1e9], [2.1e9]])
-    write_ac(signoff_env, wrdata_file, freq=freq)
-    failed(["ac"], capsys, "does not reach both edges of the 1805 to 2170 MHz band")
 
 
 def test_ac_missing_column_fails(signoff_env, wrdata_file, capsys):
@@ -98,13 +109,25 @@ def test_ac_missing_column_fails(signoff_env, wrdata_file, capsys):
     failed(["ac"], capsys, "no vector vlna")
 
 
-def test_ac_missing_file_fails(signoff_env, capsys):
-    failed(["ac"], capsys, "cannot read")
+@pytest.mark.parametrize("band", ["low", "high"])
+def test_ac_missing_band_file_fails(signoff_env, wrdata_file, capsys, band):
+    write_ac(signoff_env, wrdata_file)
+    (signoff_env / f"ac_{band}.dat").unlink()
+    failed(["ac"], capsys, f"ac_{band}.dat: cannot read")
+
+
+def test_ac_band_files_swapped_fail(signoff_env, wrdata_file, capsys):
+    write_ac(signoff_env, wrdata_file)
+    (signoff_env / "ac_low.dat").rename(signoff_env / "swap.dat")
+    (signoff_env / "ac_high.dat").rename(signoff_env / "ac_low.dat")
+    (signoff_env / "swap.dat").rename(signoff_env / "ac_high.dat")
+    failed(["ac"], capsys, "ac_low.dat and ac_high.dat overlap or are out of order")
 
 
 @pytest.mark.parametrize("case", ["ac_truncated_row.dat", "ac_text_token.dat"])
-def test_ac_committed_malformed_cases_fail(signoff_env, capsys, case):
-    shutil.copy(CASES / case, signoff_env / "ac.dat")
+def test_ac_committed_malformed_cases_fail(signoff_env, wrdata_file, capsys, case):
+    write_ac(signoff_env, wrdata_file)
+    shutil.copy(CASES / case, signoff_env / "ac_low.dat")
     failed(["ac"], capsys, "line 3")
 
 
@@ -115,11 +138,13 @@ def test_missing_run_folder_variable_fails(signoff_env, monkeypatch, capsys):
 
 # NOISE
 
-def write_noise(directory, wrdata_file, temp_c):
-    freq = np.array([500e6, 729e6, 850e6, 960e6, 1805e6, 2e9, 2170e6, 3e9])
+NOISE_FREQ = np.array([500e6, 729e6, 850e6, 960e6, 1805e6, 2e9, 2170e6, 3e9])
+
+
+def write_noise(directory, wrdata_file, temp_c, freq=NOISE_FREQ):
     nf = np.array([10.0, 2.0, 2.5, 2.0, 2.0, 2.2, 3.0, 10.0])
     sin = 4 * K * (temp_c + 273.15) * Z0 + (10 ** (nf / 10) - 1) * 4 * K * 290 * Z0
-    wrdata_file(directory / "noise.dat", "frequency", freq,
+    write_bands(directory, wrdata_file, "noise", freq,
                 {"inoise_spectrum": np.sqrt(sin), "onoise_spectrum": 10 * np.sqrt(sin)})
 
 
@@ -132,14 +157,22 @@ def test_noise_figure(signoff_env, wrdata_file, monkeypatch, capsys, temp_c):
     assert figures == pytest.approx({"nf_max_db": 3.0}, abs=1e-4)
 
 
+@pytest.mark.parametrize("edge", EDGES)
+def test_noise_sweep_without_a_band_edge_fails(signoff_env, wrdata_file, capsys, edge):
+    inwards = 1e6 if edge in (729e6, 1805e6) else -1e6
+    write_noise(signoff_env, wrdata_file, 27.0, freq=np.where(NOISE_FREQ == edge, edge + inwards, NOISE_FREQ))
+    failed(["noise"], capsys, f"sweep has no point at {edge / 1e6:g} MHz")
+
+
 def test_noise_without_temperature_fails(signoff_env, wrdata_file, monkeypatch, capsys):
     write_noise(signoff_env, wrdata_file, 27.0)
     monkeypatch.delenv("SIGNOFF_TEMP")
     failed(["noise"], capsys, "SIGNOFF_TEMP")
 
 
-def test_noise_without_header_fails(signoff_env, capsys):
-    shutil.copy(CASES / "noise_no_header.dat", signoff_env / "noise.dat")
+def test_noise_without_header_fails(signoff_env, wrdata_file, capsys):
+    write_noise(signoff_env, wrdata_file, 27.0)
+    shutil.copy(CASES / "noise_no_header.dat", signoff_env / "noise_low.dat")
     failed(["noise"], capsys, "no header")
 
 
@@ -324,7 +357,7 @@ def test_module_runs_from_the_project_root(signoff_env, wrdata_file):
     assert good.returncode == 0, good.stderr
     assert good.stdout.splitlines()[0].startswith("gain_min_db = 17")
 
-    (signoff_env / "ac.dat").write_text(" frequency vin vin\n 1e9 garbage 0\n")
+    (signoff_env / "ac_low.dat").write_text(" frequency vin vin\n 1e9 garbage 0\n")
     bad = subprocess.run([sys.executable, "-m", "ducvga_meas.post", "ac"], cwd=ROOT, env=os.environ.copy(),
                          capture_output=True, text=True)
     assert bad.returncode != 0
