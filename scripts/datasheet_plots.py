@@ -91,22 +91,31 @@ def agree_with_post(folder, expected):
                             "in post.log (data files and figures come from different runs)")
 
 
+def gap_between_bands(freq, *curves):
+    """The curves with a NaN point between the bands, so that no line is drawn across the gap."""
+    (_, top), (bottom, _) = pick.BANDS
+    if np.any((freq > top) & (freq < bottom)):
+        return (freq, *curves)
+    split = int(np.searchsorted(freq, top, side="right"))
+    return (np.insert(freq, split, (top + bottom) / 2), *[np.insert(curve, split, np.nan) for curve in curves])
+
+
 def ac_curves(folder):
-    """Frequency, gain (dB, vmix over vin) and S11 (dB) of one ac.dat."""
-    freq, vsrc, vin, _, vmix = wrdata.load(Path(folder) / "ac.dat", "frequency", AC_VECTORS, complex_values=True)
-    band = pick.band_mask(freq)
+    """Frequency, gain (dB, vmix over vin) and S11 (dB) of one ac bench's band sweeps."""
+    freq, vsrc, vin, _, vmix = post.band_sweep(folder, "ac", AC_VECTORS, complex_values=True)
+    band = pick.band_mask(freq, edges=True)
     gain = sparams.db20(vmix / vin)
     s11 = sparams.db20(sparams.s11_from_zin(sparams.zin_from_port(vsrc, vin)))
     agree_with_post(folder, {"gain_min_db": pick.worst_min(gain[band]), "s11_max_db": pick.worst_max(s11[band])})
-    return freq, gain, s11
+    return gap_between_bands(freq, gain, s11)
 
 
 def nf_curve(folder, temp_c):
-    freq, inoise = wrdata.load(Path(folder) / "noise.dat", "frequency", ["inoise_spectrum"], complex_values=False)
-    band = pick.band_mask(freq)
+    freq, inoise = post.band_sweep(folder, "noise", ["inoise_spectrum"], complex_values=False)
+    band = pick.band_mask(freq, edges=True)
     nf = noise.nf_db(inoise ** 2, temp_c)
     agree_with_post(folder, {"nf_max_db": pick.worst_max(nf[band])})
-    return freq, nf
+    return gap_between_bands(freq, nf)
 
 
 def code_gains(folder):
@@ -442,7 +451,7 @@ class NoiseFigure:
         for index, (corner, (freq, nf)) in enumerate(curves.items()):
             axis.plot(freq / 1e9, nf, color=corner_color(index), lw=1.4, label=corner)
         band_limit(axis, nf_max, f"limit {nf_max:g} dB")
-        lowest = min(float(np.min(nf)) for _, nf in curves.values())
+        lowest = min(float(np.nanmin(nf)) for _, nf in curves.values())
         axis.set_ylim(np.floor(lowest) - 1, nf_max + 0.5)
         axis.set_xlim(freq[0] / 1e9, freq[-1] / 1e9)
         axis.set_xlabel("frequency (GHz)")
@@ -470,7 +479,7 @@ class InputMatch:
         band_limit(axis, stretch_max, f"stretch {stretch_max:g} dB", style=":")
         axis.set_xlim(freq[0] / 1e9, freq[-1] / 1e9)
         axis.set_xlabel("frequency (GHz)")
-        lowest = min(float(np.min(s11)) for _, _, s11 in curves.values())
+        lowest = min(float(np.nanmin(s11)) for _, _, s11 in curves.values())
         axis.set_ylim(np.floor(lowest) - 1, s11_max + 3)
         axis.set_ylabel("S11 (dB)")
         axis.set_title("Input match at code 7")

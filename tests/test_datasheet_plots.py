@@ -50,35 +50,62 @@ def test_post_figures_and_a_line_without_equals(tmp_path):
         datasheet_plots.post_figures(tmp_path / "missing.log")
 
 
+BAND_SWEEPS = {"low": np.linspace(729e6, 960e6, 78), "high": np.linspace(1805e6, 2170e6, 74)}
+
+
 def test_ac_curves_known_gain_and_match(tmp_path, wrdata_file):
     # 75 ohm at the port: vin = 0.6 of the source EMF and S11 = 25/125
-    freq = np.linspace(0.7e9, 2.2e9, 31)
-    vin = np.full(freq.shape, 0.6 + 0j)
-    vmix = vin * 10 * np.exp(-1j * freq / 1e9)
-    wrdata_file(tmp_path / "ac.dat", "frequency", freq,
-                {"vsrc": np.ones(freq.shape, complex), "vin": vin, "vlna": 3 * vin, "vmix": vmix})
+    for band, freq in BAND_SWEEPS.items():
+        vin = np.full(freq.shape, 0.6 + 0j)
+        vmix = vin * 10 * np.exp(-1j * freq / 1e9)
+        wrdata_file(tmp_path / f"ac_{band}.dat", "frequency", freq,
+                    {"vsrc": np.ones(freq.shape, complex), "vin": vin, "vlna": 3 * vin, "vmix": vmix})
     write_post(tmp_path, {"gain_min_db": 20.0, "s11_max_db": 20 * np.log10(0.2)})
     result, gain, s11 = datasheet_plots.ac_curves(tmp_path)
-    assert result == pytest.approx(freq)
-    assert gain == pytest.approx(np.full(31, 20.0), abs=1e-6)
-    assert s11 == pytest.approx(np.full(31, -13.9794), abs=1e-4)
+
+    # The two sweeps joined, with a blank point between the bands
+    assert len(result) == 153
+    assert result[:78] == pytest.approx(BAND_SWEEPS["low"]) and result[79:] == pytest.approx(BAND_SWEEPS["high"])
+    assert result[78] == pytest.approx(1382.5e6) and np.isnan(gain[78]) and np.isnan(s11[78])
+    assert np.delete(gain, 78) == pytest.approx(np.full(152, 20.0), abs=1e-6)
+    assert np.delete(s11, 78) == pytest.approx(np.full(152, -13.9794), abs=1e-4)
 
     write_post(tmp_path, {"gain_min_db": 19.0, "s11_max_db": 20 * np.log10(0.2)})
     with pytest.raises(MeasError, match="gain_min_db is 20 from the data files but 19 in post.log"):
         datasheet_plots.ac_curves(tmp_path)
 
 
-def test_nf_curve_known_factor_and_the_corner_temperature(tmp_path, wrdata_file):
+def write_nf(folder, wrdata_file, sweeps=BAND_SWEEPS):
     # Noise factor 2 with the source at 85 C: its own 4kTRs at 85 C plus 4kT0Rs
-    freq = np.linspace(0.7e9, 2.2e9, 31)
     sin = 4 * BOLTZMANN * (85 + 273.15) * RS + 4 * BOLTZMANN * T0 * RS
-    wrdata_file(tmp_path / "noise.dat", "frequency", freq,
-                {"inoise_spectrum": np.full(freq.shape, np.sqrt(sin)), "onoise_spectrum": np.ones(freq.shape)})
-    write_post(tmp_path, {"nf_max_db": 10 * np.log10(2)})
-    _, nf = datasheet_plots.nf_curve(tmp_path, 85.0)
-    assert nf == pytest.approx(np.full(31, 3.0103), abs=1e-4)
+    for band, freq in sweeps.items():
+        wrdata_file(folder / f"noise_{band}.dat", "frequency", freq,
+                    {"inoise_spectrum": np.full(freq.shape, np.sqrt(sin)), "onoise_spectrum": np.ones(freq.shape)})
+    write_post(folder, {"nf_max_db": 10 * np.log10(2)})
+
+
+def test_nf_curve_known_factor_and_the_corner_temperature(tmp_path, wrdata_file):
+    write_nf(tmp_path, wrdata_file)
+    freq, nf = datasheet_plots.nf_curve(tmp_path, 85.0)
+    assert np.isnan(nf[78]) and np.count_nonzero(np.isnan(nf)) == 1
+    assert np.delete(nf, 78) == pytest.approx(np.full(152, 3.0103), abs=1e-4)
     with pytest.raises(MeasError, match="nf_max_db"):
         datasheet_plots.nf_curve(tmp_path, -40.0)
+
+
+def test_nf_curve_without_a_band_edge_or_a_band_file_fails(tmp_path, wrdata_file):
+    write_nf(tmp_path, wrdata_file, {"low": np.linspace(730e6, 960e6, 47), "high": BAND_SWEEPS["high"]})
+    with pytest.raises(MeasError, match="no point at 729 MHz"):
+        datasheet_plots.nf_curve(tmp_path, 85.0)
+    (tmp_path / "noise_high.dat").unlink()
+    with pytest.raises(MeasError, match="noise_high.dat: cannot read"):
+        datasheet_plots.nf_curve(tmp_path, 85.0)
+
+
+def test_no_gap_where_the_sweep_covers_it():
+    freq = np.linspace(0.7e9, 2.2e9, 7)
+    joined, curve = datasheet_plots.gap_between_bands(freq, freq / 1e9)
+    assert joined.tolist() == freq.tolist() and not np.any(np.isnan(curve))
 
 
 def write_codes(folder, wrdata_file, gain_900, gain_1900):
