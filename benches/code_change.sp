@@ -35,7 +35,7 @@ wrdata code_change.dat vin vmix
 * STATIC GAINS
 * Each code visited runs 100 ns from its own operating point, with the drive held through the same
 * 1 kohm and the same tone, step and tolerance. The reference must come from a transient because
-* these steps read the gain about 0.17 dB under .ac. The tone is steady after about 15 ns. Every
+* these steps read the gain 0.14 to 0.19 dB under .ac. The tone is steady after about 15 ns. Every
 * vector is set again in each pass, because each tran leaves a new current plot.
 foreach code 7 0 3 4
   let level = @vdd[dc]
