@@ -11,11 +11,21 @@ set rf_l 2.8
 set riso_w 8.0
 set riso_l 0.5
 
+# GATE FEED
+# The outer gate rows of MN and MP are strapped on Metal1 and Metal2 with a via on every finger. Each is
+# fed at its middle through a Metal2 tab that crosses the guard ring to the pin.
+set gate_m2 0.29 ;# as wide as the generator's pads on the vias
+set feed_w 1.0
+set feed_l 0.9 ;# gate row centre to pin
+set pin_h 0.4
+
 # GENERATOR GEOMETRY
 # Offsets of the kit's Magic generators, measured on their output: source and drain strips sit at a
 # pitch of l + 0.38 um around the device centre, gate rows 0.22 um beyond the channel, the guard ring
-# 0.59 um beyond it, and an NWell 1.05 um beyond it.
+# 0.59 um beyond it, and an NWell 1.05 um beyond it. With gate vias a gate row carries 0.21 um of Metal1.
+set strip_space 0.38
 set gate_row 0.22
+set gate_m1 0.21
 set ring_row 0.59
 set strip_inset 0.135
 set rppd_term 0.28
@@ -58,6 +68,17 @@ proc ring_tap {x_ring y} {
     rect via2 [expr {$x_ring - 0.85}] [expr {$y - 0.25}] [expr {$x_ring - 0.35}] [expr {$y + 0.25}]
 }
 
+# Metal2 strap over a gate row, and a tab from its middle out to the pin
+proc gate_feed {name index x1 x2 y side} {
+    global gate_m2 feed_w feed_l pin_h
+    rect metal2 $x1 [expr {$y - $gate_m2 / 2.0}] $x2 [expr {$y + $gate_m2 / 2.0}]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y_pin [expr {$y + $side * $feed_l}]
+    rect metal2 [expr {$x - $feed_w / 2.0}] [expr {min($y, $y_pin)}] [expr {$x + $feed_w / 2.0}] [expr {max($y, $y_pin)}]
+    set y_end [expr {$y_pin + $side * $pin_h}]
+    port_label $name metal2 [expr {$x - $feed_w / 2.0}] [expr {min($y_pin, $y_end)}] [expr {$x + $feed_w / 2.0}] [expr {max($y_pin, $y_end)}] $index
+}
+
 # Drains to one Metal3 bus, sources to another, through the Metal2 that the generator puts on every strip
 proc strip_buses {x nf pitch w y_drain y_source height} {
     for {set k 0} {$k <= $nf} {incr k} {
@@ -73,11 +94,11 @@ snap internal
 # DEVICES
 # One NMOS row holds the aux fingers beside the main ones, so the two share source and drain diffusion.
 set nf_n [expr {$n_main + $n_aux}]
-set pitch_n [expr {$ln + 0.38}]
-set pitch_p [expr {$lp + 0.38}]
+set pitch_n [expr {$ln + $strip_space}]
+set pitch_p [expr {$lp + $strip_space}]
 set xn 0.0
 set yn 0.0
-place sg13_lv_nmos MN_MA $xn $yn w $wn l $ln nf $nf_n guard 1 conn_gates 1 viagate 0
+place sg13_lv_nmos MN_MA $xn $yn w $wn l $ln nf $nf_n guard 1 conn_gates 1
 set ring_n [expr {$nf_n / 2.0 * $pitch_n + $ring_row}]
 
 set xp 0.0
@@ -97,6 +118,17 @@ foreach side {-1 1} {
     box [um [expr {$x_cut - 0.09}]] [um [expr {$y - 0.2}]] [um [expr {$x_cut + 0.09}]] [um [expr {$y + 0.2}]]
     erase metal1
     box [um [expr {$x_cut - 0.11}]] [um [expr {$y - 0.2}]] [um [expr {$x_cut + 0.11}]] [um [expr {$y + 0.2}]]
+    erase metal2
+}
+
+# Only the outer gate row of each device is fed. Metal2 is erased from the inner rows, and their vias
+# with it, because there it adds gate capacitance and takes away no resistance.
+set y_inner_n [expr {$yn + $wn / 2.0 + $gate_row}]
+set y_inner_p [expr {$yp - $wp / 2.0 - $gate_row}]
+foreach {cell x y half} [list MN_MA $xn $y_inner_n $ring_n MP $xp $y_inner_p $ring_p] {
+    select cell $cell
+    edit
+    box [um [expr {$x - $half}]] [um [expr {$y - 0.2}]] [um [expr {$x + $half}]] [um [expr {$y + 0.2}]]
     erase metal2
 }
 select top cell
@@ -121,7 +153,7 @@ set x_split [expr {[strip_x $xn $nf_n $pitch_n [expr {$n_aux - 0.5}]] + 0.1}]
 set x_main [expr {[strip_x $xn $nf_n $pitch_n [expr {$n_aux + 0.5}]] - 0.1}]
 set x_last [expr {[strip_x $xn $nf_n $pitch_n [expr {$nf_n - 0.5}]] + 0.1}]
 port_label ga metal1 $x_first [expr {$y_gate_n - 0.08}] $x_split [expr {$y_gate_n + 0.08}] 3
-port_label gn metal1 $x_main [expr {$y_gate_n - 0.08}] $x_last [expr {$y_gate_n + 0.08}] 2
+gate_feed gn 2 $x_main $x_last $y_gate_n -1
 
 # PMOS WIRING
 set x_bus_p [expr {$yp - $wp / 4.0}]
@@ -139,7 +171,10 @@ set y_gate_p [expr {$yp + $wp / 2.0 + $gate_row}]
 set y_rf [expr {$y_gate_p - $rf_l / 2.0 - $rppd_term}]
 place rppd RF $x_res $y_rf w $rf_w l $rf_l bar 0
 set y_rf_low [expr {$y_rf - $rf_l / 2.0 - $rppd_term}]
-port_label g metal2 [strip_x $xp $n_p $pitch_p 0.5] [expr {$y_gate_p - 0.145}] [expr {$x_res + $rf_w / 2.0 - 0.07}] [expr {$y_gate_p + 0.145}] 1
+set x_first_p [expr {[strip_x $xp $n_p $pitch_p 0.5] - 0.1}]
+set x_last_p [expr {[strip_x $xp $n_p $pitch_p [expr {$n_p - 0.5}]] + 0.1}]
+gate_feed g 1 $x_first_p $x_last_p $y_gate_p 1
+rect metal2 $x_last_p [expr {$y_gate_p - $gate_m2 / 2.0}] [expr {$x_res + $rf_w / 2.0 - 0.07}] [expr {$y_gate_p + $gate_m2 / 2.0}]
 
 set y_riso $yn
 place rppd RISO $x_res $y_riso w $riso_w l $riso_l bar 0
