@@ -12,7 +12,7 @@ NETLIST := build/netlist
 ANALOG_CELLS := lna_core lna vga_core steer_ladder cgm_ref ducvga
 ANALOG_NETLISTS := $(ANALOG_CELLS:%=$(NETLIST)/%.spice)
 
-.PHONY: all netlist decoder layout layout-rules layout-png typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model model-sweep
+.PHONY: all netlist decoder layout layout-rules layout-png gate-resistance typical test signoff check clean noise-budget aux-sweep crossings logic flow datasheet-plots model model-sweep
 
 all: netlist layout model
 
@@ -90,6 +90,10 @@ layout-rules: $(GDS)/lna_core.gds
 # Layout picture for the documents, committed with its generator
 layout-png: $(GDS)/lna_core.gds
 	$(PYTHON) scripts/layout_png.py $< doc/lna_core_layout.png --kit $(KIT) --width 1200 --height 320
+
+# Gate resistance of MN, MP and MA from the sizes in the layout script
+gate-resistance:
+	$(PYTHON) scripts/gate_resistance.py layout/lna_core.tcl
 
 BENCHES := ac noise codes stability startup power function lna_ip3 code_change model
 
