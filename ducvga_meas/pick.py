@@ -7,12 +7,16 @@ MIN_BAND_POINTS = 3
 EDGE_TOLERANCE = 1e-9  # relative, so that a printed edge frequency still counts as inside
 
 
-def edge_index(freq, target, tolerance=EDGE_TOLERANCE):
-    """Index of the point at target, which must be a point of the sweep and not only near one."""
+def _nearest(freq, target):
     freq = np.asarray(freq, dtype=float)
     if freq.size == 0:
         raise MeasError(f"no frequency points to pick {target / 1e6:g} MHz from")
-    index = int(np.argmin(np.abs(freq - target)))
+    return freq, int(np.argmin(np.abs(freq - target)))
+
+
+def edge_index(freq, target, tolerance=EDGE_TOLERANCE):
+    """Index of the point at target, which must be a point of the sweep and not only near one."""
+    freq, index = _nearest(freq, target)
     if abs(freq[index] - target) > tolerance * target:
         raise MeasError(f"sweep has no point at {target / 1e6:g} MHz (nearest {freq[index] / 1e6:.9g} MHz)")
     return index
@@ -38,10 +42,7 @@ def band_mask(freq, bands=BANDS, min_points=MIN_BAND_POINTS, edges=False):
 
 
 def nearest_index(freq, target, tolerance=0.01):
-    freq = np.asarray(freq, dtype=float)
-    if freq.size == 0:
-        raise MeasError(f"no frequency points to pick {target / 1e6:g} MHz from")
-    index = int(np.argmin(np.abs(freq - target)))
+    freq, index = _nearest(freq, target)
     if abs(freq[index] - target) > tolerance * target:
         raise MeasError(f"no point within {tolerance:.0%} of {target / 1e6:g} MHz (nearest {freq[index] / 1e6:g} MHz)")
     return index
