@@ -12,7 +12,7 @@ by a copy of the core current, held across R2 by the M13-M14 loop: 19 uA at typi
 temperature and rising for slow MOS. Both are voltages over rppd, so an output times any rppd follows
 only its own voltage law and not the rppd corner. Every output is one PMOS mirror from pg and one from
 pc with a common drain, and the ratio of their finger counts sets its law (unit finger 4u/4u).} -700 -1020 0 0 0.2 0.2 {}
-T {ivga: 33 core and 37 loop fingers. The temperature slopes of the two voltages cancel, and the loop's
+T {ivga: 71 core and 80 loop fingers, 108 uA at typical into the VGA's 4-finger replica. The temperature slopes of the two voltages cancel, and the loop's
 VTH dependence is partly offset by the core's opposite process trend, so ivga times RD stays within 4 %
 of the I RD law the VGA needs: 1.19, 0.94, 1.04 and 1.06 of typical at ss_hot, ss_cold, ff_cold and ff_hot.
 Note that ff_cold runs at 1.32 V and owes about 4 % of its figure to the supply: the drain of M2 follows
@@ -21,7 +21,8 @@ ff_cold fell to 1.03 and ss_hot rose to 1.21.
 ilad: 21 core and 9 loop fingers. About two thirds PTAT, so the drop on any rppd follows
 0.6 + 0.4 T/300 K within 2 % at the five corners, which is what the steering taps need. One loop finger
 moved to the core lifts the 6-to-7 step at ss_cold by 0.2 dB, because the loop current rises for slow MOS.
-ilna: 28 core and 41 loop fingers. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
+ilna: 163 core and 238 loop fingers, 292 uA at typical into the LNA's 4-finger replica,
+5 % under the first sizing so that the worst of the 16 mismatch samples stays inside the power limit. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
 and holds both hot corners under 1.2 for the NMOS headroom. A linear mix of the two voltages cannot also
 hold ff_cold under 1.0 (it gives 1.05).
 iaux: 22 core and 8 loop fingers, mostly PTAT for the weak-inversion aux; 16 uA or more at every corner.} -700 -850 0 0 0.2 0.2 {}
@@ -142,13 +143,13 @@ C {lab_pin.sym} 1220 -330 0 1 {name=l51 lab=vdd}
 C {lab_pin.sym} 1180 -300 0 0 {name=l52 lab=pg}
 C {lab_pin.sym} 1220 -270 0 1 {name=l53 lab=ivga}
 C {lab_pin.sym} 1220 -300 0 1 {name=l54 lab=vdd}
-T {33 core fingers} 1140 -250 0 0 0.2 0.2 {}
+T {71 core fingers} 1140 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -300 0 0 {name=M6 l=4u w=320u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1470 -330 0 1 {name=l55 lab=vdd}
 C {lab_pin.sym} 1430 -300 0 0 {name=l56 lab=pc}
 C {lab_pin.sym} 1470 -270 0 1 {name=l57 lab=ivga}
 C {lab_pin.sym} 1470 -300 0 1 {name=l58 lab=vdd}
-T {37 loop fingers} 1390 -250 0 0 0.2 0.2 {}
+T {80 loop fingers} 1390 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=M7 l=4u w=84u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1730 -300 0 0 {name=l60 lab=pg}
@@ -161,18 +162,18 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=pc}
 C {lab_pin.sym} 2020 -270 0 1 {name=l65 lab=ilad}
 C {lab_pin.sym} 2020 -300 0 1 {name=l66 lab=vdd}
 T {9 loop fingers} 1940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=692u ng=173 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=652u ng=163 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 -300 0 0 {name=l68 lab=pg}
 C {lab_pin.sym} 2320 -270 0 1 {name=l69 lab=ilna}
 C {lab_pin.sym} 2320 -300 0 1 {name=l70 lab=vdd}
-T {28 core fingers} 2240 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=1012u ng=253 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {163 core fingers} 2240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=952u ng=238 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 -330 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 2530 -300 0 0 {name=l72 lab=pc}
 C {lab_pin.sym} 2570 -270 0 1 {name=l73 lab=ilna}
 C {lab_pin.sym} 2570 -300 0 1 {name=l74 lab=vdd}
-T {41 loop fingers} 2490 -250 0 0 0.2 0.2 {}
+T {238 loop fingers} 2490 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M18 l=4u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -330 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 2830 -300 0 0 {name=l76 lab=pg}

@@ -7,7 +7,7 @@ E {}
 T {LNA} -400 -400 0 0 0.4 0.4 {}
 T {The PMOS biases itself through RF, so out sits one VSG below vdd. The NMOS gate is
 AC coupled and biased from a replica fed by the reference, so the branch current
-follows ilna: 50 uA at tt sets 4.2 mA. The aux gate is biased from a 10:1 replica in weak
+follows ilna: 292 uA at tt sets 3.98 mA. The aux gate is biased from a 10:1 replica in weak
 inversion. Stability comes from RISO inside the core, so no node carries a damper.} -400 -360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -400 500 0 0 0.3 0.3 {}
 T {Estimated, kit MIM standing in for wire and plate capacitance to the substrate. Bottom
@@ -24,13 +24,13 @@ T {GATE RESISTANCE} 700 -400 0 0 0.3 0.3 {}
 T {Extraction is capacitance only, so the drawn gate resistance of each device is placed here as its
 estimate, at the core's gate pins. RGP also sits in series with RF, which in the drawing meets the
 PMOS gate strap at its end; at a few ohms against 440 ohm that is negligible.} 700 -360 0 0 0.2 0.2 {}
-C {devices/res.sym} 700 -200 0 0 {name=RGP value="1.6 tc1=3.3e-3" m=1}
+C {devices/res.sym} 700 -200 0 0 {name=RGP value="1.59 tc1=2.7e-3" m=1}
 C {lab_pin.sym} 700 -230 0 0 {name=l45 lab=g}
 C {lab_pin.sym} 700 -170 0 0 {name=l46 lab=gate_p}
-C {devices/res.sym} 850 -200 0 0 {name=RGN value="2.0 tc1=3.3e-3" m=1}
+C {devices/res.sym} 850 -200 0 0 {name=RGN value="1.93 tc1=2.5e-3" m=1}
 C {lab_pin.sym} 850 -230 0 0 {name=l47 lab=gn}
 C {lab_pin.sym} 850 -170 0 0 {name=l48 lab=gate_n}
-C {devices/res.sym} 1000 -200 0 0 {name=RGA value="18 tc1=3.3e-3" m=1}
+C {devices/res.sym} 1000 -200 0 0 {name=RGA value="17.6 tc1=2.5e-3" m=1}
 C {lab_pin.sym} 1000 -230 0 0 {name=l49 lab=ga}
 C {lab_pin.sym} 1000 -170 0 0 {name=l50 lab=gate_a}
 C {lab_pin.sym} 60 -40 0 0 {name=l4 lab=out}
@@ -60,8 +60,9 @@ T {20 kohm aux gate bias} -80 170 0 0 0.2 0.2 {}
 C {lab_pin.sym} -100 170 0 0 {name=l15 lab=iaux}
 C {lab_pin.sym} -100 230 0 0 {name=l16 lab=ga}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 350 0 0 {name=MNR l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {main NMOS replica, 1:80 of MN: 50 uA
-sets 4.2 mA at MN's drain voltage} -260 360 0 0 0.2 0.2 {}
+T {main NMOS replica, 4 of MN's 3u fingers (1:14):
+its area holds the LNA current to 3.4 % sigma;
+292 uA sets 3.98 mA at MN's drain voltage} -260 360 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 320 0 0 {name=l17 lab=ilna}
 C {lab_pin.sym} -320 350 0 0 {name=l18 lab=ilna}
 C {lab_pin.sym} -280 380 0 0 {name=l19 lab=vss}

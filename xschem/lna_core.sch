@@ -11,14 +11,14 @@ holds Rollett K above 1 without a shunt damper loading the band. The auxiliary N
 source with the main NMOS and runs in weak inversion from its own gate bias. It is kept small because
 its gate g3 is not what sets this LNA's IIP3.} -200 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP l=0.13u w=200u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {200u/0.13u in 2.5u fingers: 4.2 mA at
+T {200u/0.13u in 2.5u fingers: 3.98 mA at
 |VGS| - |VT| of 0.24 V at tt; wider costs S11} 40 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=g}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=drain}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN l=0.13u w=168u ng=56 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {168u/0.13u in 3u fingers: 4.2 mA at
+T {168u/0.13u in 3u fingers: 3.98 mA at
 VGS - VT of 0.17 V at tt, gm 41 mS} 40 110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 0 {name=l5 lab=drain}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=gn}
@@ -31,9 +31,10 @@ C {lab_pin.sym} 320 70 0 0 {name=l9 lab=drain}
 C {lab_pin.sym} 280 100 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 320 130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF w=2e-6 l=2.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {400 ohm: input match with the
-pair's 74 mS; 2u wide, straight} 620 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF w=2e-6 l=3.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {440 ohm: 10 % longer than the match with
+the pair's gm needs, trading S11 for its
+noise; 2u wide, straight} 620 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=drain}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RISO w=8e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}

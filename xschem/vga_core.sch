@@ -7,8 +7,8 @@ E {}
 T {VGA CORE} -400 -400 0 0 0.4 0.4 {}
 T {M1 is a degenerated transconductor. M2 cascodes it into RD, and M3, five times M2, steers
 part of the signal current into vdd from the cascode node x, so gain falls as vsteer rises.
-vb1 carries the reference current into a 36:1 replica of M1 with its degeneration scaled. The
-reference makes that current V/R on an rppd, so the RD drop holds near 0.38 V at every corner.} -400 -360 0 0 0.2 0.2 {}
+vb1 carries the reference current into a 1:16.75 replica of M1 with its degeneration scaled. The
+reference makes that current V/R on an rppd, so the RD drop holds near 0.34 V at every corner.} -400 -360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -400 500 0 0 0.3 0.3 {}
 T {Estimated: Cc bottom plate 2700 um2 at 8 aF/um2 gives 20 fF on in, node x between M1, M2
 and M3 about 150 um of wire (15 fF), out to the mixer about 300 um (30 fF).} -400 540 0 0 0.2 0.2 {}
@@ -28,20 +28,21 @@ C {lab_pin.sym} 20 170 0 0 {name=l5 lab=x}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=g1}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=s1}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/rppd.sym} 20 330 0 0 {name=Rs1 w=13e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {20 ohm degeneration: gm Rs near 0.4
-for linearity, 13u wide for 1.9 mA hot} 40 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 330 0 0 {name=Rs1 w=26e-6 l=0.73e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {10 ohm degeneration: gm Rs near 0.2; halved
+from 20 ohm for NF, the chain IIP3 holds;
+26u wide for 1.9 mA hot} 40 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 300 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 20 360 0 0 {name=l10 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 0 0 {name=M1R l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {M1 replica, 1/36 of M1: 50 uA sets
-1.67 mA with M1 at its lower VDS} -260 210 0 0 0.2 0.2 {}
+T {M1 replica, 4 of M1's 2u fingers: 108 uA
+sets 1.66 mA with M1 at its lower VDS} -260 210 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 170 0 0 {name=l11 lab=vb1}
 C {lab_pin.sym} -320 200 0 0 {name=l12 lab=vb1}
 C {lab_pin.sym} -280 230 0 0 {name=l13 lab=srep}
 C {lab_pin.sym} -280 200 0 0 {name=l14 lab=vss}
-C {sg13g2_pr/rppd.sym} -280 330 0 0 {name=Rs1R w=1e-6 l=1.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {717 ohm, 36 x Rs1} -260 320 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -280 330 0 0 {name=Rs1R w=2e-6 l=1.07e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {173 ohm, 17 x Rs1} -260 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 300 0 0 {name=l15 lab=srep}
 C {lab_pin.sym} -280 360 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -500 200 0 0 {name=Cdb model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
@@ -62,9 +63,10 @@ C {lab_pin.sym} 320 -30 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l24 lab=vsteer}
 C {lab_pin.sym} 320 30 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 320 0 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=RD w=4e-6 l=3.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {228 ohm load: 0.38 V drop at 1.67 mA,
-about 6 dB into the mixer load} 40 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 -200 0 0 {name=RD w=4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {205 ohm load: 0.34 V drop at 1.66 mA.
+10 % under 228 ohm, so that M2 keeps a -35 dBm
+two-tone weakly nonlinear at ss_cold with Rs1 at 10 ohm} 40 -210 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 20 -170 0 0 {name=l28 lab=out}
 C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
