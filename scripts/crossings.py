@@ -26,9 +26,12 @@ CROSSINGS = (
     ("fs_1v08_m40_wcs", "fs", 1.08, -40, "wcs", "wcs"),
 )
 
-# Margins are the design's own requirement, not a row of the specification.
+# The headroom margin and the NF row's own margin are the design's requirements, not rows of the
+# specification.
 EXTRA_ROWS = ({"name": "margin_min", "figure": "ac.margin_min_mv", "min": 50, "unit": "mV",
-               "about": "Smallest VDS - VDSsat of the LNA NMOS, M1 and M2"},)
+               "about": "Smallest VDS - VDSsat of the LNA NMOS, M1 and M2"},
+              {"name": "nf_margin", "figure": "noise.nf_max_db", "max": 4.3, "unit": "dB",
+               "about": "Noise figure, code 7, both bands, 0.2 dB inside the specification's limit"})
 
 
 def value(item):
