@@ -7,7 +7,7 @@ set lp 0.13
 set wp 2.5
 set n_p 80
 set rf_w 2.0
-set rf_l 3.08
+set rf_l 3.25
 set riso_w 8.0
 set riso_l 0.5
 

@@ -21,10 +21,11 @@ ff_cold fell to 1.03 and ss_hot rose to 1.21.
 ilad: 21 core and 9 loop fingers. About two thirds PTAT, so the drop on any rppd follows
 0.6 + 0.4 T/300 K within 2 % at the five corners, which is what the steering taps need. One loop finger
 moved to the core lifts the 6-to-7 step at ss_cold by 0.2 dB, because the loop current rises for slow MOS.
-ilna: 163 core and 238 loop fingers, 292 uA at typical into the LNA's 4-finger replica,
-5 % under the first sizing so that the worst of the 16 mismatch samples stays inside the power limit. Leaning on the loop keeps ss_cold at 0.97 of typical for the LNA gm
-and holds both hot corners under 1.2 for the NMOS headroom. A linear mix of the two voltages cannot also
-hold ff_cold under 1.0 (it gives 1.05).
+ilna: 242 core and 179 loop fingers, equal shares of 291 uA at typical into the LNA's 4-finger replica.
+The typical value is set by the power row under mismatch (the worst of 16 samples at 7.94 mW), so the NF
+at the hot corners is bought with the law: the core's rise with temperature now carries half of it, and the
+LNA current is 1.05, 0.78, 1.11 and 1.13 of typical at ss_hot, ss_cold, ff_cold and ff_hot. The cold
+corners have NF, gain and headroom to spare, and the lower ss_cold current helps its S11.
 iaux: 22 core and 8 loop fingers, mostly PTAT for the weak-inversion aux; 16 uA or more at every corner.} -700 -850 0 0 0.2 0.2 {}
 T {Every mirror PMOS is 4u long, so each output stays within 1 % of its 0.55 V value from 0.35 V to 0.73 V
 at 1.08 V. At 2u the span was 2.5 % at ss_cold.} -700 -620 0 0 0.2 0.2 {}
@@ -162,18 +163,18 @@ C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=pc}
 C {lab_pin.sym} 2020 -270 0 1 {name=l65 lab=ilad}
 C {lab_pin.sym} 2020 -300 0 1 {name=l66 lab=vdd}
 T {9 loop fingers} 1940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=652u ng=163 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=968u ng=242 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 -300 0 0 {name=l68 lab=pg}
 C {lab_pin.sym} 2320 -270 0 1 {name=l69 lab=ilna}
 C {lab_pin.sym} 2320 -300 0 1 {name=l70 lab=vdd}
-T {163 core fingers} 2240 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=952u ng=238 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {242 core fingers} 2240 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2550 -300 0 0 {name=M17 l=4u w=716u ng=179 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 -330 0 1 {name=l71 lab=vdd}
 C {lab_pin.sym} 2530 -300 0 0 {name=l72 lab=pc}
 C {lab_pin.sym} 2570 -270 0 1 {name=l73 lab=ilna}
 C {lab_pin.sym} 2570 -300 0 1 {name=l74 lab=vdd}
-T {238 loop fingers} 2490 -250 0 0 0.2 0.2 {}
+T {179 loop fingers} 2490 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M18 l=4u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2870 -330 0 1 {name=l75 lab=vdd}
 C {lab_pin.sym} 2830 -300 0 0 {name=l76 lab=pg}

@@ -11,8 +11,8 @@ follows ilna: 292 uA at tt sets 3.98 mA. The aux gate is biased from a 10:1 repl
 inversion. Stability comes from RISO inside the core, so no node carries a damper.} -400 -360 0 0 0.2 0.2 {}
 T {WIRE LOADS} -400 500 0 0 0.3 0.3 {}
 T {Estimated, kit MIM standing in for wire and plate capacitance to the substrate. Bottom
-plates to the substrate at about 8 aF/um2 (Metal5 over field): Cin 16000 um2 gives 0.13 pF
-on rf_in, Cn and Ca 2700 um2 give 20 fF each on gn and ga, Crl 6700 um2 gives 50 fF on nrl.
+plates to the substrate at about 8 aF/um2 (Metal5 over field): Cin 10600 um2 gives 85 fF
+on rf_in and about 20 fF more from the fringe of its 412 um edge, Cn and Ca 2700 um2 give 20 fF each on gn and ga, Crl 6700 um2 gives 50 fF on nrl.
 Routing at about 0.1 fF/um: 300 um to the pad on rf_in, 100 um on g, 150 um on out.
 Each is a route or plate outside lna_core, between the core and the capacitors, RL and the pad, so the
 core's extraction, which covers only its own wiring, leaves all of them in place.} -400 540 0 0 0.2 0.2 {}
@@ -36,9 +36,9 @@ C {lab_pin.sym} 1000 -170 0 0 {name=l50 lab=gate_a}
 C {lab_pin.sym} 60 -40 0 0 {name=l4 lab=out}
 C {lab_pin.sym} -60 20 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} -60 40 0 0 {name=l6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=Cin model=cap_cmim w=126e-6 l=126e-6 m=1 spiceprefix=X}
-T {24 pF: 9 ohm at 729 MHz keeps
-S11 clear of the Cin limit} -280 -230 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 -200 0 0 {name=Cin model=cap_cmim w=103e-6 l=103e-6 m=1 spiceprefix=X}
+T {16 pF: 14 ohm at 729 MHz. Cut from 24 pF,
+whose bottom plate on rf_in cost NF at 2.17 GHz} -280 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 -230 0 0 {name=l7 lab=g}
 C {lab_pin.sym} -300 -170 0 0 {name=l8 lab=rf_in}
 C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=Cn model=cap_cmim w=63e-6 l=63e-6 m=1 spiceprefix=X}
@@ -90,8 +90,8 @@ C {sg13g2_pr/cap_cmim.sym} 300 100 0 0 {name=Crl model=cap_cmim w=82e-6 l=82e-6 
 T {10 pF AC ground for RL} 320 70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 70 0 0 {name=l31 lab=nrl}
 C {lab_pin.sym} 300 130 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=11.2e-6 l=11.2e-6 m=1 spiceprefix=X}
-T {0.16 pF + 30 fF} -280 620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -300 650 0 0 {name=Cwin model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
+T {105 fF plate + 30 fF route} -280 620 0 0 0.2 0.2 {}
 C {lab_pin.sym} -300 620 0 0 {name=l33 lab=rf_in}
 C {lab_pin.sym} -300 680 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} -100 650 0 0 {name=Cwg model=cap_cmim w=2.6e-6 l=2.6e-6 m=1 spiceprefix=X}

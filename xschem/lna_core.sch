@@ -31,10 +31,10 @@ C {lab_pin.sym} 320 70 0 0 {name=l9 lab=drain}
 C {lab_pin.sym} 280 100 0 0 {name=l10 lab=ga}
 C {lab_pin.sym} 320 130 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 320 100 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF w=2e-6 l=3.08e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {440 ohm: 10 % longer than the match with
-the pair's gm needs, trading S11 for its
-noise; 2u wide, straight} 620 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 600 0 0 0 {name=RF w=2e-6 l=3.25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {455 ohm: 15 % over the 397 ohm that the
+match alone needs, trading S11 for its noise
+at 2.17 GHz; 2u wide, straight} 620 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=g}
 C {lab_pin.sym} 600 30 0 0 {name=l14 lab=drain}
 C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RISO w=8e-6 l=0.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
