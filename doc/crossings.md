@@ -20,15 +20,16 @@ Run: `signoff run build/crossings/crossings.toml --only spec`, verdict line `SIG
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, input port to mixer load, code 7, both bands | at least 15 | 17.146 | dB | ff_1v08_85_wcs | 17.146 | 21.626 | met on the schematic |
-| Noise figure, code 7, both bands, from .noise | at most 4.5 | 4.4082 | dB | ff_1v08_85_wcs | 2.6396 | 4.4082 | met on the schematic |
-| S11, code 7, both bands | at most -7 | -10.611 | dB | ff_1v08_85_wcs | -11.396 | -10.611 | met on the schematic |
-| Gain range over the 8 codes at 900 MHz | at least 12 | 15.274 | dB | ff_1v08_85_wcs | 15.274 | 15.444 | met on the schematic |
-| Gain range over the 8 codes at 1.9 GHz | at least 12 | 14.495 | dB | ff_1v08_85_wcs | 14.495 | 14.911 | met on the schematic |
-| Smallest gain step, 900 MHz and 1.9 GHz | at least 1 | 1.4062 | dB | sf_1v08_m40_wcs | 1.4062 | 1.9135 | met on the schematic |
-| Largest gain step, 900 MHz and 1.9 GHz | at most 3 | 2.593 | dB | fs_1v08_m40_typ | 2.3201 | 2.593 | met on the schematic |
-| LNA Rollett K, 10 MHz to 10 GHz | at least 1 | 1.3829 |  | sf_1v08_m40_wcs | 1.3829 | 1.4296 | met on the schematic |
-| LNA Rollett \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.47046 |  | ss_1v08_85_wcs | 0.34725 | 0.47046 | met on the schematic |
-| Reference current after a supply ramp from all nodes at zero | at least 10 | 13.049 | uA | ff_1v08_85_wcs | 13.049 | 17.945 | met on the schematic |
-| S11, code 7, both bands | at most -10 | -10.611 | dB | ff_1v08_85_wcs | -11.396 | -10.611 | met on the schematic (stretch) |
-| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 | at least 50 | 133.4 | mV | sf_1v08_m40_typ | 133.4 | 270.11 | met on the schematic |
+| Voltage gain, input port to mixer load, code 7, both bands | at least 15 | 17.909 | dB | ss_1v08_85_wcs | 17.909 | 22.087 | met on the schematic |
+| Noise figure, code 7, both bands, from .noise | at most 4.5 | 4.2495 | dB | ss_1v08_85_wcs | 2.5839 | 4.2495 | met on the schematic |
+| S11, code 7, both bands | at most -7 | -9.4151 | dB | ff_1v08_85_wcs | -10.81 | -9.4151 | met on the schematic |
+| Gain range over the 8 codes at 900 MHz | at least 12 | 15.095 | dB | ff_1v08_85_wcs | 15.095 | 15.271 | met on the schematic |
+| Gain range over the 8 codes at 1.9 GHz | at least 12 | 14.367 | dB | ff_1v08_85_wcs | 14.367 | 14.778 | met on the schematic |
+| Smallest gain step, 900 MHz and 1.9 GHz | at least 1 | 1.2697 | dB | sf_1v08_m40_wcs | 1.2697 | 1.8924 | met on the schematic |
+| Largest gain step, 900 MHz and 1.9 GHz | at most 3 | 2.5016 | dB | ff_1v08_85_wcs | 2.3125 | 2.5016 | met on the schematic |
+| LNA Rollett K, 10 MHz to 10 GHz | at least 1 | 1.3185 |  | sf_1v08_m40_wcs | 1.3185 | 1.3823 | met on the schematic |
+| LNA Rollett \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.43226 |  | ss_1v08_85_wcs | 0.33725 | 0.43226 | met on the schematic |
+| Reference current after a supply ramp from all nodes at zero | at least 10 | 13.047 | uA | ff_1v08_85_wcs | 13.047 | 17.944 | met on the schematic |
+| S11, code 7, both bands | at most -10 | -9.4151 | dB | ff_1v08_85_wcs | -10.81 | -9.4151 | missed on the schematic (stretch) |
+| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 | at least 50 | 154.2 | mV | sf_1v08_m40_typ | 154.2 | 291.65 | met on the schematic |
+| Noise figure, code 7, both bands, 0.2 dB inside the specification's limit | at most 4.3 | 4.2495 | dB | ss_1v08_85_wcs | 2.5839 | 4.2495 | met on the schematic |

@@ -86,3 +86,19 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - The VGA's two-tone levels were set from the faulty first fit, so the VGA saw 4.4 mV per tone for -45 dBm where the chain puts 12 mV at lna_out, and its IM3 sat 18.6 dB over the floor. Fix: levels from the corrected fit.
 - The VGA's two-tone at every code, in the bench, failed the floor check at ff_cold codes 1 and 2 (15 to 19 dB), where the VGA is most linear. The empty bins beside the IM3 products hold the tones' leakage from a gain drift of about -97 dBc, which rises with the square of the level: the rectified swing moves the slow bias nodes (vsteer through 25 kohm into 4.6 pF, M1's gate through 20 kohm) for about 100 ns after the tones start. A tighter reltol and a 2.5 ps step left it unchanged. Sixteen copies also took 4.7 minutes a corner. Fix: the bench takes the VGA's two-tone at code 7 alone (its IM3 is 25 dB or more over the floor at every corner) and the other codes take M1's cubic referred to the input; make model-sweep runs every code with the window opening 200 ns after the tones start.
 - The circuit fault first tried for the model (M1's source on vss, so Rs1 bypassed) made the VGA so nonlinear that the LNA, measured in place before it, gave an IM3 slope of 2.3 dB/dB at ss_cold, and the bench stopped without a figure. The transistor chain there gave -21.9 dBm. Fix: the bench prints its slopes and the configuration judges them in two rows of their own (2.85 to 3.15 dB/dB), so that a bad circuit still moves the model's figures; the planted fault is the milder slip of Rs1 entered 52 um wide.
+
+## The real chip in the NF figure
+Figures in this section are from `signoff sim signoff/ducvga.toml` on the bench named, lna_core extracted and the rest from the schematic, at the nominal device unless samples are named.
+- Cwin on rf_in was drawn 13.4 um square, 270 fF, against the 190 fF of its own label. Cause: the side was not recomputed from the label. Fix: 11.2 um (190 fF); NF at ss_hot fell from 4.568 to 4.488 dB (noise). Cwin was later resized with Cin (below).
+- The pad cost 0.15 dB: NF at ss_hot rose from 4.336 dB (the signed-off design) to 4.481 dB with rf_pad (100 fF and the kit's two diodes).
+- The gate resistance as drawn (MN's rows on Metal1 only, fed at one end) put NF at ss_hot at 4.720 dB with the pad. Fix: a Via1 on every finger, Metal1 and Metal2 straps on the outer gate rows, fed at their middle; MN 1.93 ohm, MP 1.59 ohm, MA 17.6 ohm at 27 C from `make gate-resistance`, and NF 4.568 dB.
+- Power under mismatch missed with the matched replicas at the first LNA current (4.20 mA at tt): 16 samples gave 7.43 to 8.25 mW (power), the worst where the LNA current was 9.7 % high. Cause: the 4-finger replica's sigma (3.4 % of the LNA current) on a 7.69 mW nominal. A larger replica draws in proportion to its area, so the worst sample is least near a 0.23 mA replica and still over 8 mW at 4.2 mA. Fix: ilna 5 % lower (LNA 3.98 mA): 7.12 to 7.94 mW.
+- NF design row (4.3 dB at the nominal device), attempts in order, ss_hot / ff_hot (noise):
+  1. pad, stiff gate feed, Cwin fixed and the matched replicas: 4.493 / 4.446 dB, missed.
+  2. plus Rs1 halved to 10 ohm with its replica: 4.306 / 4.253 dB, missed by 0.006 dB.
+  3. plus the LNA current 5 % lower for the power row: 4.368 / 4.323 dB; plus RF 10 % longer (3.08 um): 4.233 / 4.188 dB, met at the five corners. Rs1 at 13.3 and 15 ohm instead gave 4.290 and 4.319 dB at ss_hot.
+  4. RD 10 % lower (below) cost 0.018 dB: 4.251 / 4.208 dB. `make crossings` then gave 4.354 dB at ss, 1.08 V, 85 C, wcs and 4.336 dB at ff, 1.08 V, 85 C, wcs: both missed. Cause: the reference's currents are voltages over rppd, so at wcs rppd the LNA and VGA currents fall with it.
+  5. The LNA law on equal core and loop shares (core rising with temperature): 4.336 dB at the worst crossing. Cin 24 to 16 pF with its bottom plate: 4.312 dB. RF 16 % over the match (3.25 um): 4.250 dB at the worst crossing and 4.152 / 4.035 dB at ss_hot / ff_hot, S11 -10.01 dB at ss_cold. Kept.
+- Rs1 halved put the VGA's and the chain's IM3 slope at ss_cold at 3.17 and 3.18 dB/dB (model), over the 3.15 row. Cause: with less degeneration the VGA gain rose 1.3 dB and M2 left its weakly nonlinear region at -35 dBm per tone. Fix: RD 228 to 205 ohm; the slopes fell to 3.07 dB/dB and the chain IIP3 on transistors rose from -11.47 to -11.03 dBm at ss_cold.
+- With Rs1 halved, the model bench's VGA two-tone at ff_cold put the low-level IM3 18 dB over the empty bins, short of the 20 dB the fit needs. Cause: the rectified swing moves M1's gate bias, which settles through Cc and Rb1 for about 70 ns, and leaks into the bins beside the products; a 5 ps step and reltol 1e-5 left it unchanged. Fix: the record runs to 140 ns and the window opens at 100 ns (28 dB).
+- The planted fault of the VGA (Rs1 entered four times wide) was no longer caught: at 2.5 ohm the chain IIP3 rose to -5.8 dBm at tt and -9.8 dBm at ss_cold (model), and the low-level IM3 fell under the floor check at ff_cold. RL entered twice as long or four times its value moved the chain IIP3 by less than 0.6 dB, M1R twice as wide and Rs1R four times wide raised it, and Rs1 a quarter as wide left it at -12.2 dBm. Fix: the fault is now M1R entered with two fingers for four (M1 well above its current), which gives -18.5 dBm at ss_cold and -15.4 dBm at tt; RD entered twice as long gave -24.4 dBm.
