@@ -20,10 +20,16 @@ C {lna_core.sym} 0 0 0 0 {name=xcore}
 C {lab_pin.sym} -60 -40 0 0 {name=l1 lab=gate_p}
 C {lab_pin.sym} -60 -20 0 0 {name=l2 lab=gate_n}
 C {lab_pin.sym} -60 0 0 0 {name=l3 lab=gate_a}
-T {GATE RESISTANCE} 700 -400 0 0 0.3 0.3 {}
+T {GATE RESISTANCE} 700 -640 0 0 0.3 0.3 {}
 T {Extraction is capacitance only, so the drawn gate resistance of each device is placed here as its
 estimate, at the core's gate pins. RGP also sits in series with RF, which in the drawing meets the
-PMOS gate strap at its end; at a few ohms against 440 ohm that is negligible.} 700 -360 0 0 0.2 0.2 {}
+PMOS gate strap at its end; at a few ohms against 455 ohm that is negligible.
+Terms at 27 C (make gate-resistance reads them from layout/lna_core.tcl), with salicided poly 7.0 ohm/sq,
+15 ohm a poly contact, 9 ohm a Via1, Metal1 0.110 and Metal2 0.088 ohm/sq ("SG13G2 Process Specification",
+sections 2.7, 2.13 and 2.14); tc1 fits the 85 C total:
+MN 1.93 ohm: finger poly 0.96, contacts 0.27, vias 0.16, Metal1 + Metal2 strap fed at its middle 0.46, feed 0.08.
+MP 1.59 ohm: finger poly 0.56, contacts 0.19, vias 0.11, strap 0.65, feed 0.08.
+MA 17.6 ohm: finger poly 13.46, contacts 3.75, Metal1 strap fed at one end 0.36.} 700 -600 0 0 0.2 0.2 {}
 C {devices/res.sym} 700 -200 0 0 {name=RGP value="1.59 tc1=2.7e-3" m=1}
 C {lab_pin.sym} 700 -230 0 0 {name=l45 lab=g}
 C {lab_pin.sym} 700 -170 0 0 {name=l46 lab=gate_p}

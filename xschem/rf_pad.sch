@@ -22,7 +22,7 @@ C {lab_pin.sym} -30 100 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 0 70 0 0 {name=l6 lab=pad}
 C {lab_pin.sym} 0 130 0 0 {name=l7 lab=vss}
 T {WIRE LOADS} -400 300 0 0 0.3 0.3 {}
-T {Estimated from the layer stack in the kit's process specification (sections 2.16 and 2.17). The
+T {Estimated from the layer stack in "SG13G2 Process Specification" (sections 2.16 and 2.17). The
 kit's pad is an octagon 80 um across, TopMetal2 down to Metal3, 5300 um2. Metal1 over field is
 37 aF/um2 at 1.04 um of oxide, which scales to 12.7 aF/um2 for Metal3 at 3.03 um: 67 fF. The
 fringe of its 265 um edge adds about 13 fF and the Metal2 straps to the two diodes (600 um2 at
