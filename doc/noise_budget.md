@@ -2,21 +2,23 @@
 # LNA noise budget
 
 The noise bench's circuit at ss_hot and 2.17 GHz, code 7, lna_core extracted (capacitance), the rest schematic, from ngspice's own per-device noise output (one `.noise` point).
-The noise figure there is 4.38 dB. A device's term in F - 1 is its share of the output noise times Sin/(4kT0Rs) = 2.976, and the source's own term is the rest of F.
+The noise figure there is 4.15 dB. A device's term in F - 1 is its share of the output noise times Sin/(4kT0Rs) = 2.837, and the source's own term is the rest of F.
 
 | Device or group | Share of output noise | Term in F - 1 |
 |---|---|---|
-| RF | 10.82 % | 0.322 |
-| RISO | 2.59 % | 0.077 |
-| LNA NMOS (MN) | 10.98 % | 0.327 |
-| LNA PMOS (MP) | 14.75 % | 0.439 |
+| RF | 10.27 % | 0.291 |
+| RISO | 2.50 % | 0.071 |
+| LNA NMOS (MN) | 11.76 % | 0.334 |
+| LNA PMOS (MP) | 15.85 % | 0.449 |
 | Aux NMOS (MA) | 0.01 % | 0.000 |
-| LNA load RL | 0.56 % | 0.017 |
-| LNA bias resistors and replicas | 0.25 % | 0.007 |
-| VGA | 17.07 % | 0.508 |
-| Mixer load | 1.39 % | 0.041 |
+| LNA load RL | 0.60 % | 0.017 |
+| LNA gate resistances (RGN, RGP, RGA) | 1.11 % | 0.032 |
+| LNA bias resistors and replicas | 0.27 % | 0.008 |
+| VGA | 13.06 % | 0.371 |
+| RF pad and its diodes | 0.01 % | 0.000 |
+| Mixer load | 0.93 % | 0.026 |
 | Ladder and decoder | 0.01 % | 0.000 |
-| Source (50 ohm port) | 41.50 % | - |
+| Source (50 ohm port) | 43.54 % | - |
 | Capacitor series resistance | 0.08 % | 0.002 |
 
 The listed devices hold 100.0 % of the total output noise.
@@ -25,11 +27,11 @@ The listed devices hold 100.0 % of the total output noise.
 
 | Device | Share of output noise |
 |---|---|
-| xdut.xlna.xcore.x16 | 10.8 % |
-| xdut.xvga.xm1 | 6.6 % |
-| xdut.xvga.xrd | 5.0 % |
-| xdut.xvga.xrs1 | 3.8 % |
-| xdut.xlna.xcore.x79 | 2.6 % |
-| xdut.xvga.xm2 | 1.6 % |
-| xload.xrm | 1.4 % |
-| xdut.xlna.xrl | 0.6 % |
+| xdut.xlna.xcore.x16 | 10.3 % |
+| xdut.xvga.xm1 | 6.1 % |
+| xdut.xvga.xrd | 3.8 % |
+| xdut.xlna.xcore.x79 | 2.5 % |
+| xdut.xvga.xrs1 | 1.8 % |
+| xdut.xvga.xm2 | 1.2 % |
+| xload.xrm | 0.9 % |
+| xdut.xlna.rgn | 0.9 % |
