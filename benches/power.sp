@@ -64,5 +64,10 @@ echo "vcas_pass_ma = $&vcas_pass_ma"
 echo "vcas_divider_ma = $&vcas_divider_ma"
 echo "ladder_input_ma = $&ladder_input_ma"
 echo "vga_ladder_ma = $&vga_ladder_ma"
+* The LNA's two replicas, fed from the reference and counted in its supply current.
+let lna_replica_ma = 1000*@n.xdut.xlna.xmnr.nsg13_lv_nmos[ids]
+let aux_replica_ma = 1000*@n.xdut.xlna.xmar.nsg13_lv_nmos[ids]
+echo "lna_replica_ma = $&lna_replica_ma"
+echo "aux_replica_ma = $&aux_replica_ma"
 .endc
 .end

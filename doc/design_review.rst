@@ -214,3 +214,85 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - logic_reset row
      - The reset test compares each line with 1'b0 and 1'b1 by case inequality.
      - logic bench: 0 unknown outputs on RTL and gates; a decoder with a floating and an undriven output gave 16.
+
+The signed-off design was then read as a whole by one reviewer, with runs of its own (D1 to D9), and the plan's new section was reviewed by hand calculation (P11 to P15). Their rows below are covered by the whole run named at the top unless a row names another; "make crossings" is doc/crossings.md, run on the same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 11 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covering run and result
+   * - D1
+     - NF was signed off with no gate or strap resistance in the LNA: the pair runs with the kit's rfmode=0, and the core is extracted for capacitance only.
+     - binding NF row not shown
+     - scripts/gate_resistance.py (``make gate-resistance``) estimates each gate from the sizes in layout/lna_core.tcl and the kit's sheet, contact and via resistances ("SG13G2 Process Specification", sections 2.7, 2.13 and 2.14): MN 1.93 ohm, MP 1.59 ohm and MA 17.6 ohm at 27 C (2.21, 1.84 and 20.1 ohm at 85 C). RGN, RGP and RGA in xschem/lna.sch place them at the core's gate pins in every chain bench, with their terms beside them. As first drawn (MN's rows on Metal1 only, fed at one end) NF at ss_hot was 4.72 dB, so the core was redrawn with a Via1 on every finger and Metal1 and Metal2 straps on the outer gate rows of MN and MP, fed at their middle (4.57 dB). rfmode=0 is kept: the kit's RF mode adds a fixed gate offset of about 40 ohm per device (41.7 ohm at MN, 24 ohm at MP), taken from its test structures and not divided over the 56 and 80 fingers, and gave 6.04 dB at ss_hot in the review's probe. The drawn estimate stands in for it.
+     - noise at five corners and with 16 samples (D8). ``signoff run signoff/lna_core.toml``: SIGNOFF PASS after the redraw, DRC and LVS clean, core 55.36 x 11.56 um.
+   * - D2
+     - One replica finger (1:80) set the LNA's 4.2 mA with a sigma of 5.6 %, M1R (1:36) gave M1 5.2 %, and gain, NF, S11, power and margins were never run under mismatch.
+     - power, NF and headroom under mismatch
+     - MNR is four of MN's 3u fingers (1:14) and M1R four of M1's 2u fingers, with Rs1R scaled; the reference's ilna and ivga mirrors are scaled to feed them. The aux replica MAR was already 40 of MA's 3u fingers, and no other replica sets an RF device's current. The replicas draw 292, 108 and 20 uA at tt (power bench), and the LNA current was set 5 % lower (3.98 mA) so that the worst sample meets the power row. Design rows gain_mismatch, s11_mismatch, nf_mismatch, margin_mismatch (five corners) and power_mismatch (tt) run ac, noise and power with the 16 samples.
+     - gain 18.30 dB or more, S11 -9.83 dB or less, NF 4.20 dB or less, margin 145.8 mV or more, power 7.12 to 7.94 mW at tt.
+   * - D3
+     - The IP has no enable pin.
+     - integration blocker
+     - Open: the next work item builds the enable with its off-current, wake-up and restart rows.
+     - none yet
+   * - D4
+     - rf_in had no ESD protection and no DC path.
+     - integration; NF and S11 rows
+     - xschem/rf_pad.sch is a leaf cell with the kit's bondpad (80 um), diodevdd_2kv and diodevss_2kv, and its capacitance to the substrate as an estimated 100 fF wire load (TopMetal2 to Metal3 plate, fringe and diode straps, from the layer stack in "SG13G2 Process Specification", sections 2.16 and 2.17). ducvga's rf_in is the pad, and every chain bench drives its 50 ohm port into it. No ESD event was simulated. The pad cost 0.15 dB of NF at ss_hot (4.34 to 4.48 dB before the other changes).
+     - ac, noise and stability at five corners with the pad: S11 -10.01 dB or less, so the -10 dB stretch row is still met at the five corners with 0.01 dB to spare. ``make crossings``: S11 -9.42 dB at ff, 1.08 V, 85 C, wcs, so the stretch is missed at four of the ten crossings; they are a record, not a row.
+   * - D5
+     - The code-change post took each code's final gain from the last 50 ns of its interval and read 7 to 3 settling as 853 ns.
+     - code_settle row read optimistic
+     - benches/code_change.sp takes the final gains from 100 ns static runs of codes 7, 0, 3 and 4 and states it; the transient's own end gains are printed as residuals.
+     - code_change: settle_max 942 ns at ss_cold (7 to 3), against 1000 ns.
+   * - D6
+     - The ac grid had no point at 729 MHz.
+     - band edge
+     - The ac and noise benches sweep each band between its edges (78 points from 729 to 960 MHz, 74 from 1805 to 2170 MHz), and the post requires all four edges as sweep points. The model bench's own decks, which fit the blocks and judge no band figure, still sweep 0.7 to 2.2 GHz.
+     - ac and noise at five corners.
+   * - D7
+     - The gain control buys no input range; a low-gain mode was probed.
+     - application; IIP3 at low gain
+     - Open: the low-gain mode is not built yet.
+     - none yet
+   * - D8
+     - The NF margin was 0.16 dB at ss_hot and thinner at some crossings, before the gate resistance, the pad and the replicas' mismatch took their share.
+     - binding NF row
+     - The design row nf_margin holds NF at 4.3 dB or less at the nominal device at every corner, with the gate resistance, the pad and the matched replicas in place. The levers are in D9.
+     - nf_margin: 4.15 dB at ss_hot, 4.04 dB at ff_hot, 3.42 dB at tt. nf_mismatch: 4.20 dB or less. ``make crossings``: 4.25 dB or less (ss, 1.08 V, 85 C, wcs).
+   * - D9
+     - With the real items in, the binding NF row failed (4.87 dB at ss_hot in the review's probe).
+     - binding NF row
+     - The stiff gate feed (D1); Rs1 halved to 10 ohm with its replica; RF 2u x 3.25u, 455 ohm, 16 % over the match alone (S11 -10.01 dB, core K 1.33); Cin 24 to 16 pF with its bottom plate on rf_in; and the ilna law on equal core and loop shares, so that the LNA current is 1.05, 0.78, 1.11 and 1.13 of typical at ss_hot, ss_cold, ff_cold and ff_hot. The probe's 20 % hot rise was not built: the typical current is fixed by the power row under mismatch, and a linear mix of the reference's two currents reaches about 1.23 of typical at ss_hot at most. RD went from 228 to 205 ohm because Rs1 halved put the IM3 slope at ss_cold at 3.18 dB/dB. Each attempt and its figure is in doc/failures.md.
+     - as D8; chain_ip3_transistors -11.03 dBm at ss_cold; IM3 slopes 2.980 to 3.084 dB/dB; lna_k 1.33 or more.
+   * - P11
+     - The NF buy-back counted the 2.8 dB of IIP3 margin to the specification, not the 1.3 dB left to the -13 dBm design row.
+     - binding NF row
+     - Rs1 halved took that share; with RD at 205 ohm the chain IIP3 on transistors rose to -11.03 dBm at ss_cold, so the design row keeps 2.0 dB. The low-gain mode waits for the NF outcome, which D8 now gives.
+     - chain_ip3_transistors -11.03 dBm at ss_cold; the locked iip3 row on the model -11.62 dBm at ss_cold.
+   * - P12
+     - A replica at its device's current density draws in proportion to its area.
+     - power row under mismatch; the NF lever
+     - The replicas' currents are in the datasheet's power table (292, 108 and 20 uA). The 4-finger replicas gave 8.25 mW on the worst sample at 4.20 mA; the LNA current was lowered 5 % and NF bought back with the law and the other levers of D9, not with tt current.
+     - power_mismatch: 7.94 mW at tt (sample 10), 7.41 mW nominal.
+   * - P13
+     - The low-gain switches' high-gain cost left out the 20 pF capacitor's bottom plate and its route.
+     - binding NF row in high gain
+     - Open: the low-gain mode is not built yet. Its NF cost is to be run with the plate and route as wire loads against the 0.15 dB that nf_margin leaves at ss_hot.
+     - none yet
+   * - P14
+     - At -45 dBm per tone in low gain the chain's IM3 lies below ngspice's default vntol and the floor check.
+     - low-gain IIP3 row and model fit
+     - Open: the low-gain mode is not built yet.
+     - none yet
+   * - P15
+     - The low-gain IIP3 row sat at code 0, the most linear code; code 6 is the least linear.
+     - low-gain IIP3 claim and the AGC note
+     - Open: the low-gain mode is not built yet.
+     - none yet

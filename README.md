@@ -1,26 +1,27 @@
 # ducvga
 
-ducvga is a variable-gain receive front end for an NB-IoT sensor node on IHP SG13G2 at 1.2 V. It covers 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input. An inverter LNA with rppd shunt feedback is followed by a current-steering cascode VGA whose gain is set in eight steps by a 3-bit code. A weak-inversion auxiliary NMOS beside the LNA's main NMOS is meant to cancel the pair's g3 by derivative superposition. A reference with its start-up gives every block the current law that its stage needs. All devices are sg13_lv MOS, rppd and cap_cmim.
+ducvga is a variable-gain receive front end for an NB-IoT sensor node on IHP SG13G2 at 1.2 V. It covers 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input. An inverter LNA with rppd shunt feedback is followed by a current-steering cascode VGA whose gain is set in eight steps by a 3-bit code. A weak-inversion auxiliary NMOS beside the LNA's main NMOS is meant to cancel the pair's g3 by derivative superposition. A reference with its start-up gives every block the current law that its stage needs. All devices are sg13_lv MOS, rppd and cap_cmim, with the kit's bond pad and ESD diodes at the RF input.
 
 The circuit moves the architecture of "A Design of NB-IoT Dual Band CMOS Low Noise Amplifier with Variable Gain" (J. Koo, Chonbuk National University, 2018, sections 3.2 to 3.4) from 1.8 V to 1.2 V. At 1.2 V a self-biased inverter does not fit, because VTN plus VTP reaches 1.2 V slow and cold, so the NMOS gate is AC coupled and biased from a replica. A stacked NMOS and PMOS cascode does not fit either, so the VGA is an NMOS cascode with an rppd load.
 
 ```
-             vdd
-              |
-rf_in --Cin--+-- lna_core ---- lna_out --Cc--> vga_core ---- rf_out --> mixer input
- 50 ohm      |   inverter, aux,  |               ^ vcas  ^ vsteer
-             |   RF, RISO        RL              |       |
-             +-- Cn, Ca, bias replicas           |       |
-                      ^ ilna, iaux               |       |
-cgm_ref ---- ilna, iaux, ivga, ilad -------> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
+                          vdd
+                           |
+rf_in --+--Cin--+-- RG -- lna_core ---- lna_out --Cc--> vga_core ---- rf_out --> mixer input
+ 50 ohm |       |         inverter, aux,  |               ^ vcas  ^ vsteer
+        |       |         RF, RISO        RL              |       |
+     rf_pad     +-- Cn, Ca, bias replicas                 |       |
+  bond pad,              ^ ilna, iaux                     |       |
+  ESD diodes  cgm_ref -- ilna, iaux, ivga, ilad ----> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
 ```
 
 ## Design
 
-- LNA: NMOS 168u and PMOS 200u at 4.2 mA, RF 400 ohm, and a 25 ohm rppd (RISO) between the drains and the core's output, outside the feedback loop. RISO raises the output port's resistance, which holds Rollett K above 1.4 with no shunt damper in band. RL (1.3 kohm to a 10 pF AC ground) sets the LNA gain. The aux (12u) shares the main NMOS's diffusion.
-- VGA: M1 134u with 20 ohm degeneration, M2 120u, M3 600u and RD 228 ohm. Its current holds I(M1) RD at about 0.38 V at every corner. vcas comes from a flipped voltage follower that balances the margins of M1 and M2, and the tap string and code 0 hang from that one node.
+- RF input pad (rf_pad): the kit's 80 um bond pad with diodevdd_2kv to vdd and diodevss_2kv from vss, and its capacitance to the substrate as an estimated 100 fF wire load. rf_in is the pad. No ESD event is simulated.
+- LNA: NMOS 168u and PMOS 200u at 3.98 mA (tt), RF 455 ohm, and a 25 ohm rppd (RISO) between the drains and the core's output, outside the feedback loop. RISO raises the output port's resistance, which holds Rollett K above 1.3 with no shunt damper in band. RL (1.3 kohm to a 10 pF AC ground) sets the LNA gain. The aux (12u) shares the main NMOS's diffusion. The gate resistance of each device, estimated from the drawn core (`make gate-resistance`: MN 1.93, MP 1.59, MA 17.6 ohm at 27 C), sits at the core's gate pins, and the NMOS replica is four of MN's fingers.
+- VGA: M1 134u with 10 ohm degeneration, M2 120u, M3 600u and RD 205 ohm. Its current holds I(M1) RD at about 0.34 V at every corner, set through a replica of four of M1's fingers. vcas comes from a flipped voltage follower that balances the margins of M1 and M2, and the tap string and code 0 hang from that one node.
 - Ladder: a 2u rppd string at 20 uA with taps 30 to 225 mV below vcas. vsteer is slew-limited by 25 kohm into 4.6 pF, and the tap drivers break before they make.
-- Reference: a weak-inversion beta multiplier (PTAT/R) with its start-up and a VGS/R loop. Each output sums the two in its own finger ratio: ivga on the I RD law, ilna holding the LNA's gm cold and clamped hot, ilad with tap drops on V0 (0.6 + 0.4 T/300 K).
+- Reference: a weak-inversion beta multiplier (PTAT/R) with its start-up and a VGS/R loop. Each output sums the two in its own finger ratio: ivga on the I RD law, ilna in equal shares so that the LNA current rises at the hot corners where NF binds, ilad with tap drops on V0 (0.6 + 0.4 T/300 K).
 
 The design review and its covering runs are in doc/design_review.rst, the failures met on the way in doc/failures.md.
 
@@ -102,13 +103,13 @@ Each is a patch that signoff applies to a copy, and each is caught in the run ab
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/ladder_segment_length.patch | a tap segment drawn twice its length | step_max |
-| tests/faults/vga_degeneration_wide.patch | M1's 20 ohm degeneration entered 52 um wide (5 ohm) | iip3 (model, -16.76 dBm at ss_cold) |
+| tests/faults/vga_replica_half.patch | the VGA's replica M1R entered with two of M1's fingers for four | iip3 (model, FAULT_IIP3) |
 | tests/faults/decoder_outputs_swapped.patch | the terms for codes 4 and 5 swapped in the RTL | logic_bench (68 mismatches) |
 | tests/faults/aux_gate_strapped.patch | the aux gate strapped to the main gate in the layout | lvs (lna_core configuration) |
 
 ## Layout
 
-lna_core is drawn by layout/lna_core.tcl in Magic from the kit's generators: the main NMOS row with the aux fingers at its end, sharing source and drain diffusion, the PMOS fingers in one row, and RF and RISO beside the drains, with guard rings as substrate and well ties. `signoff run signoff/lna_core.toml` passes DRC and LVS, extracts the core and holds its K row (1.40 or more at the five corners), and catches the planted layout fault. The core measures 55.36 x 10.40 um (576 um2, reported, not binding). scripts/layout_rules.py measures LU.b and the wide-line metal spacing on the built GDS in CI.
+lna_core is drawn by layout/lna_core.tcl in Magic from the kit's generators: the main NMOS row with the aux fingers at its end, sharing source and drain diffusion, the PMOS fingers in one row, and RF and RISO beside the drains, with guard rings as substrate and well ties. `signoff run signoff/lna_core.toml` passes DRC and LVS, extracts the core and holds its K row (1.33 or more at the five corners), and catches the planted layout fault. The core measures 55.36 x 11.56 um (640 um2, reported, not binding). The outer gate rows of MN and MP carry Metal1 and Metal2 straps with a Via1 on every finger, fed at their middle, so that the gate resistance stays near 2 ohm (scripts/gate_resistance.py, `make gate-resistance`). scripts/layout_rules.py measures LU.b and the wide-line metal spacing on the built GDS in CI.
 
 ![lna_core layout, generated by scripts/layout_png.py](doc/lna_core_layout.png)
 

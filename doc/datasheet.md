@@ -5,14 +5,14 @@ ducvga is a variable-gain receive front end for NB-IoT on IHP SG13G2 at 1.2 V. I
 The LNA is a CMOS inverter with rppd shunt feedback. Its NMOS gate is AC coupled and biased from a replica, and a small weak-inversion auxiliary NMOS sits beside the main NMOS for derivative-superposition g3 cancellation. The VGA is a degenerated NMOS transconductor (M1) under a current-steering cascode pair (M2 to the rppd load, M3 to vdd). The code moves the steering gate vsteer along an rppd tap string below the cascode bias vcas. A reference with its own start-up gives each block the current law its stage needs, and a decoder mapped onto the kit's standard cells turns the code into one-hot tap selects.
 
 ```
-             vdd
-              |
-rf_in --Cin--+-- lna_core ---- lna_out --Cc--> vga_core ---- rf_out --> mixer input
- 50 ohm      |   inverter, aux,  |               ^ vcas  ^ vsteer
-             |   RF, RISO        RL              |       |
-             +-- Cn, Ca, bias replicas           |       |
-                      ^ ilna, iaux               |       |
-cgm_ref ---- ilna, iaux, ivga, ilad -------> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
+                          vdd
+                           |
+rf_in --+--Cin--+-- RG -- lna_core ---- lna_out --Cc--> vga_core ---- rf_out --> mixer input
+ 50 ohm |       |         inverter, aux,  |               ^ vcas  ^ vsteer
+        |       |         RF, RISO        RL              |       |
+     rf_pad     +-- Cn, Ca, bias replicas                 |       |
+  bond pad,              ^ ilna, iaux                     |       |
+  ESD diodes  cgm_ref -- ilna, iaux, ivga, ilad ----> steer_ladder <-- sel[7:0] <-- code_decoder <-- code[2:0]
 ```
 
 ## Sources of the figures
@@ -94,6 +94,41 @@ Minimum, typical (tt) and maximum over the five corners, at code 7 unless stated
 | Decoder setup / hold slack | slow and fast, 5 % derate | | 155.4 / 364.7 | | ns | ORFS flow |
 
 "Min" and "Max" are the lowest and highest of the five corners, so for NF and S11 the max is the worst. The LNA IIP3 and the supply power are run at tt alone.
+
+## RF input pad
+
+rf_in is the IP's own bond pad, the cell rf_pad: the kit's bondpad (80 um octagon), diodevdd_2kv from the pad to vdd and diodevss_2kv from vss to the pad. The kit names them for 2 kV HBM. No ESD event was simulated, so this datasheet claims no ESD rating of its own. The diodes also hold rf_in's DC level, with no resistor on the RF node.
+
+The kit's pad model carries no capacitance, so the pad's capacitance to the substrate is placed as an estimated wire load of 100 fF (schematic, xschem/rf_pad.sch): TopMetal2 down to Metal3 over 5300 um2 at 12.7 aF/um2 (67 fF), the fringe of its 265 um edge (13 fF) and the Metal2 straps to the diodes (11 fF), 91 fF from the layer stack of "SG13G2 Process Specification" (sections 2.16 and 2.17), taken as 100 fF for the oxide's tolerance. The pad and its diodes are in every chain bench. They cost about 0.15 dB of NF at ss_hot (signoff sim, noise, before the other changes of the same revision; doc/failures.md).
+
+## Gate resistance
+
+lna_core is extracted for capacitance only, so the gate resistance of each LNA device is estimated from the drawn geometry by scripts/gate_resistance.py (`make gate-resistance`, from the sizes in layout/lna_core.tcl and the kit's sheet, contact and via resistances in "SG13G2 Process Specification", sections 2.7, 2.13 and 2.14) and placed at the core's gate pins in every chain bench:
+
+| Device | Fingers | Feed | 27 C (ohm) | 85 C (ohm) |
+|---|---|---|---|---|
+| MN | 56 of 3u / 0.13u | Metal1 and Metal2 strap, a Via1 on every finger, fed at the middle | 1.93 | 2.21 |
+| MP | 80 of 2.5u / 0.13u | the same | 1.59 | 1.84 |
+| MA | 4 of 3u / 0.13u | Metal1 strap fed at one end | 17.6 | 20.1 |
+
+The kit's MOS model runs with rfmode=0, which has no gate resistance of its own; its RF mode adds a fixed offset of about 40 ohm per device that is not divided over the fingers (doc/design_review.rst, D1). The gate resistances make 1.1 % of the output noise at ss_hot and 2.17 GHz (doc/noise_budget.md).
+
+## Supply current
+
+At tt, code 7 (extracted, power bench of the whole run):
+
+| Branch | Current (mA) |
+|---|---|
+| LNA | 3.975 |
+| VGA | 1.658 |
+| Reference, all of it | 0.503 |
+| of which the LNA's NMOS replica MNR (four of MN's fingers) | 0.292 |
+| of which the VGA's replica M1R (four of M1's fingers) | 0.108 |
+| of which the aux replica MAR | 0.020 |
+| Ladder and vcas source | 0.037 |
+| Total power | 7.41 mW |
+
+Under mismatch (16 fixed-seed samples at tt) the total is 7.12 to 7.94 mW, against the 8 mW limit. The LNA current's sigma is about 3.4 %, set by the replica's area: a larger replica draws in proportion to its area, so the LNA current was set 5 % lower instead (doc/design_review.rst, D2 and P12).
 
 ## Curves
 
