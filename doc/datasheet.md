@@ -156,7 +156,7 @@ IIP3 and P1dB per code are from the model (make model-sweep), with the VGA's thi
 
 ![LNA IIP3 against aux bias](datasheet/aux_sweep.png)
 
-The aux moves the LNA IIP3 by at most 0.021 dB from off to 36 uA (schematic LNA at tt, `make aux-sweep`, doc/aux_sweep.md).
+The aux moves the LNA IIP3 by at most 0.023 dB from off to 36 uA (schematic LNA at tt, `make aux-sweep`, doc/aux_sweep.md).
 
 ![Gain through code changes](datasheet/code_change.png)
 
