@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building, and M1 to M5 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
-Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 6b6fa77, verdict SIGNOFF PASS. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner.
+Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 6b6fa77, verdict SIGNOFF PASS. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner. The rows R1 to L1 keep the figures of that run, on the design as it was then signed off. The design changed after it (the pad, the gate resistance, the replicas and the NF levers of D1 to D9), and the figures of the current design are in the rows D1 to P15 and in the README.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +215,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - The reset test compares each line with 1'b0 and 1'b1 by case inequality.
      - logic bench: 0 unknown outputs on RTL and gates; a decoder with a floating and an undriven output gave 16.
 
-The signed-off design was then read as a whole by one reviewer, with runs of its own (D1 to D9), and the plan's new section was reviewed by hand calculation (P11 to P15). Their rows below are covered by the whole run named at the top unless a row names another; "make crossings" is doc/crossings.md, run on the same circuits.
+The signed-off design was then read as a whole by one reviewer, with runs of its own (D1 to D9), and the plan's new section was reviewed by hand calculation (P11 to P15). Their rows below are covered by the whole run ``signoff run signoff/ducvga.toml`` on commit 0bf847a (verdict SIGNOFF PASS, lna_core extracted, the rest from the schematic) and by ``signoff run signoff/lna_core.toml`` on the same circuits (SIGNOFF PASS), unless a row names another run; ``make crossings`` is doc/crossings.md, run on the same circuits.
 
 .. list-table::
    :header-rows: 1
@@ -245,12 +245,12 @@ The signed-off design was then read as a whole by one reviewer, with runs of its
      - rf_in had no ESD protection and no DC path.
      - integration; NF and S11 rows
      - xschem/rf_pad.sch is a leaf cell with the kit's bondpad (80 um), diodevdd_2kv and diodevss_2kv, and its capacitance to the substrate as an estimated 100 fF wire load (TopMetal2 to Metal3 plate, fringe and diode straps, from the layer stack in "SG13G2 Process Specification", sections 2.16 and 2.17). ducvga's rf_in is the pad, and every chain bench drives its 50 ohm port into it. No ESD event was simulated. The pad cost 0.15 dB of NF at ss_hot (4.34 to 4.48 dB before the other changes).
-     - ac, noise and stability at five corners with the pad: S11 -10.01 dB or less, so the -10 dB stretch row is still met at the five corners with 0.01 dB to spare. ``make crossings``: S11 -9.42 dB at ff, 1.08 V, 85 C, wcs, so the stretch is missed at four of the ten crossings; they are a record, not a row.
+     - ac, noise and stability at five corners with the pad: S11 -10.01 dB or less, so the -10 dB stretch row is still met at the five corners with 0.01 dB to spare. ``make crossings``: S11 -9.42 dB at ff, 1.08 V, 85 C, wcs, so the stretch is missed at five of the ten crossings, each with wcs rppd; they are a record, not a row.
    * - D5
      - The code-change post took each code's final gain from the last 50 ns of its interval and read 7 to 3 settling as 853 ns.
      - code_settle row read optimistic
      - benches/code_change.sp takes the final gains from 100 ns static runs of codes 7, 0, 3 and 4 and states it; the transient's own end gains are printed as residuals.
-     - code_change: settle_max 942 ns at ss_cold (7 to 3), against 1000 ns.
+     - code_change: 915.6 ns at ss_cold (7 to 3), against 1000 ns.
    * - D6
      - The ac grid had no point at 729 MHz.
      - band edge
@@ -270,12 +270,12 @@ The signed-off design was then read as a whole by one reviewer, with runs of its
      - With the real items in, the binding NF row failed (4.87 dB at ss_hot in the review's probe).
      - binding NF row
      - The stiff gate feed (D1); Rs1 halved to 10 ohm with its replica; RF 2u x 3.25u, 455 ohm, 16 % over the match alone (S11 -10.01 dB, core K 1.33); Cin 24 to 16 pF with its bottom plate on rf_in; and the ilna law on equal core and loop shares, so that the LNA current is 1.05, 0.78, 1.11 and 1.13 of typical at ss_hot, ss_cold, ff_cold and ff_hot. The probe's 20 % hot rise was not built: the typical current is fixed by the power row under mismatch, and a linear mix of the reference's two currents reaches about 1.23 of typical at ss_hot at most. RD went from 228 to 205 ohm because Rs1 halved put the IM3 slope at ss_cold at 3.18 dB/dB. Each attempt and its figure is in doc/failures.md.
-     - as D8; chain_ip3_transistors -11.03 dBm at ss_cold; IM3 slopes 2.980 to 3.084 dB/dB; lna_k 1.33 or more.
+     - as D8; chain_ip3_transistors -11.19 dBm at ss_cold; IM3 slopes 2.979 to 3.091 dB/dB; lna_k 1.33 or more.
    * - P11
      - The NF buy-back counted the 2.8 dB of IIP3 margin to the specification, not the 1.3 dB left to the -13 dBm design row.
      - binding NF row
-     - Rs1 halved took that share; with RD at 205 ohm the chain IIP3 on transistors rose to -11.03 dBm at ss_cold, so the design row keeps 2.0 dB. The low-gain mode waits for the NF outcome, which D8 now gives.
-     - chain_ip3_transistors -11.03 dBm at ss_cold; the locked iip3 row on the model -11.62 dBm at ss_cold.
+     - Rs1 halved took that share; with RD at 205 ohm the chain IIP3 on transistors is -11.19 dBm at ss_cold, so the design row keeps 1.8 dB. The low-gain mode waits for the NF outcome, which D8 now gives.
+     - chain_ip3_transistors -11.19 dBm at ss_cold; the locked iip3 row on the model -11.66 dBm at ss_cold.
    * - P12
      - A replica at its device's current density draws in proportion to its area.
      - power row under mismatch; the NF lever

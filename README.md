@@ -27,49 +27,55 @@ The design review and its covering runs are in doc/design_review.rst, the failur
 
 ## Results
 
-The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 6b6fa77, verdict SIGNOFF PASS, with signoff/pending empty. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, so every chain figure below is on the extracted core (extracted). The model rows judge the Verilog-A model whose parameters the model bench fits at the same corner (model). The decoder rows run once, on its RTL and gate netlist and through the ORFS flow.
+The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 0bf847a, verdict SIGNOFF PASS, with signoff/pending empty. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, with rf_pad at the input and the gate-resistance estimate at the core's pins, so every chain figure below is on the extracted core (extracted). The model rows judge the Verilog-A model whose parameters the model bench fits at the same corner (model). The decoder rows run once, on its RTL and gate netlist and through the ORFS flow. Later commits change the documents and add two printed currents to the power bench.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
-| Chain transient gain, 900 MHz, code 7 (dB) | at least 15 | 23.28 | 21.63 | 24.16 | 24.15 | 21.65 | met |
-| Voltage gain, both bands, code 7 (dB) | at least 15 | 19.23 | 17.83 | 19.55 | 20.81 | 17.78 | met |
-| Noise figure, both bands, code 7 (dB) | at most 4.5 | 3.56 | 4.34 | 2.91 | 2.74 | 4.30 | met |
-| S11, both bands, code 7 (dB) | at most -7 | -11.30 | -11.32 | -10.91 | -10.98 | -11.17 | met |
-| Gain range, 900 MHz (dB) | at least 12 | 15.42 | 15.35 | 15.36 | 15.40 | 15.33 | met |
-| Gain range, 1.9 GHz (dB) | at least 12 | 14.76 | 14.70 | 14.71 | 14.86 | 14.67 | met |
-| Smallest step (dB) | at least 1 | 1.85 | 1.90 | 1.35 | 1.96 | 1.81 | met |
-| Largest step (dB) | at most 3 | 2.37 | 2.36 | 2.44 | 2.55 | 2.44 | met |
-| Gain range under mismatch, 900 / 1900 MHz (dB) | at least 12 | 15.21 / 14.54 | 15.13 / 14.46 | 15.12 / 14.46 | 15.20 / 14.66 | 15.11 / 14.44 | met |
-| Steps under mismatch (dB) | 1 to 3 | 1.66 to 2.43 | 1.73 to 2.43 | 1.16 to 2.53 | 1.92 to 2.84 | 1.77 to 2.68 | met |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 1.40 | 1.47 | 1.40 | 1.40 | 1.43 | met |
-| Rollett abs(delta) | at most 1 | 0.41 | 0.44 | 0.45 | 0.35 | 0.44 | met |
+| Chain transient gain, 900 MHz, code 7 (dB) | at least 15 | 23.83 | 22.22 | 24.64 | 24.68 | 22.32 | met |
+| Voltage gain, both bands, code 7 (dB) | at least 15 | 19.80 | 18.45 | 19.91 | 21.36 | 18.58 | met |
+| Noise figure, both bands, code 7 (dB) | at most 4.5 | 3.42 | 4.15 | 2.88 | 2.63 | 4.03 | met |
+| S11, both bands, code 7 (dB) | at most -7 | -10.27 | -10.24 | -10.01 | -10.47 | -10.06 | met |
+| Gain range, 900 MHz (dB) | at least 12 | 15.24 | 15.18 | 15.20 | 15.25 | 15.16 | met |
+| Gain range, 1.9 GHz (dB) | at least 12 | 14.61 | 14.57 | 14.58 | 14.73 | 14.54 | met |
+| Smallest step (dB) | at least 1 | 1.73 | 1.76 | 1.21 | 1.96 | 1.79 | met |
+| Largest step (dB) | at most 3 | 2.38 | 2.37 | 2.46 | 2.44 | 2.31 | met |
+| Gain range under mismatch, 900 / 1900 MHz (dB) | at least 12 | 15.02 / 14.39 | 14.96 / 14.34 | 14.95 / 14.33 | 15.04 / 14.52 | 14.94 / 14.31 | met |
+| Steps under mismatch (dB) | 1 to 3 | 1.58 to 2.43 | 1.63 to 2.43 | 1.06 to 2.53 | 1.92 to 2.65 | 1.76 to 2.47 | met |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 1.35 | 1.41 | 1.33 | 1.35 | 1.38 | met |
+| Rollett abs(delta) | at most 1 | 0.38 | 0.40 | 0.42 | 0.34 | 0.39 | met |
 | Reference current after start-up, smallest branch (uA) | at least 10 | 19.2 | 22.8 | 12.7 | 17.7 | 16.8 | met |
-| Total supply power (mW) | at most 8 | 7.36 | | | | | met |
-| Chain IIP3, code 7, model (dBm) | at least -15 | -9.89 | -10.78 | -12.18 | -9.47 | -9.88 | met |
-| Model against transistors, code-7 gain (dB) | at most 1 | 0.013 | 0.012 | 0.015 | 0.009 | 0.013 | met |
+| Total supply power (mW) | at most 8 | 7.41 | | | | | met |
+| Chain IIP3, code 7, model (dBm) | at least -15 | -8.73 | -10.58 | -11.66 | -8.38 | -9.19 | met |
+| Model against transistors, code-7 gain (dB) | at most 1 | 0.011 | 0.010 | 0.013 | 0.008 | 0.010 | met |
 | Decoder bench, mismatches on RTL and gates | at most 0 | 0 | | | | | met |
 | Decoder reset test, unknown outputs | at most 0 | 0 | | | | | met |
 | Decoder setup slack, slow and fast, 5 % derate (ns) | at least 0 | 155.43 | | | | | met |
 | Decoder hold slack, slow and fast, 5 % derate (ns) | at least 0 | 364.73 | | | | | met |
 | Decoder routing violations | at most 0 | 0 | | | | | met |
-| LNA IIP3 gained by the aux (dB), stretch | at least 6 | -0.004 | | | | | missed |
-| S11, stretch (dB) | at most -10 | -11.30 | -11.32 | -10.91 | -10.98 | -11.17 | met |
+| LNA IIP3 gained by the aux (dB), stretch | at least 6 | -0.005 | | | | | missed |
+| S11, stretch (dB) | at most -10 | -10.27 | -10.24 | -10.01 | -10.47 | -10.06 | met |
 
-Mismatch is 16 fixed-seed samples at each corner. The configuration adds six rows of the design's own, met in the same run at every corner:
+Mismatch is 16 fixed-seed samples at each corner. The configuration adds rows of the design's own, met in the same run at every corner unless the row says otherwise:
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 129.9 | ss_hot (M1) |
-| Chain IIP3 on transistors, -45 dBm per tone, from the model bench (dBm) | at least -13 | -11.70 | ss_cold |
-| IM3 slopes of the model bench's four two-tones, -45 to -35 dBm (dB/dB) | 2.85 to 3.15 | 2.987 to 3.068 | ff_cold, ss_cold |
-| Code-change settling to 0.5 dB, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 853 | ss_cold, 7 to 3 |
-| Gain excursion beyond the two end gains (dB) | at most 0.5 | 0.067 | ff_cold, 0 to 7 |
+| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 152.6 | ss_hot |
+| Chain IIP3 on transistors, -45 dBm per tone, from the model bench (dBm) | at least -13 | -11.19 | ss_cold |
+| IM3 slopes of the model bench's four two-tones, -45 to -35 dBm (dB/dB) | 2.85 to 3.15 | 2.979 to 3.091 | ff_cold, ff_hot |
+| Code-change settling to 0.5 dB of the static gain, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 915.6 | ss_cold, 7 to 3 |
+| Gain excursion beyond the two codes' static gains (dB) | at most 0.5 | 0.057 | ss_hot |
+| Noise figure at the nominal device, both bands, code 7 (dB) | at most 4.3 | 4.15 | ss_hot |
+| Voltage gain under mismatch, code 7 (dB) | at least 15 | 18.30 | ss_hot, sample 3 |
+| S11 under mismatch, code 7 (dB) | at most -7 | -9.83 | ss_cold, sample 10 |
+| Noise figure under mismatch, code 7 (dB) | at most 4.5 | 4.20 | ss_hot, sample 13 |
+| Smallest VDS - VDSsat under mismatch (mV) | at least 50 | 145.8 | ss_hot, sample 16 |
+| Total supply power under mismatch, tt only (mW) | at most 8 | 7.94 | tt, sample 10 |
 
-The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.9 dB at 729 MHz and 13.9 to 15.8 dB at 2.17 GHz, and the chain droops 3.5 to 5.0 dB between them. The model reads the chain IIP3 0.07 to 0.50 dB below the transistors, and its gain at every code lies within 0.21 dB of theirs. The power bench meters each block at tt: LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA. The lna_ip3 bench gives the LNA alone an IIP3 of 1.38 dBm at tt.
+The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.6 dB at 729 MHz and 13.7 to 15.4 dB at 2.17 GHz, and the chain droops 3.5 to 5.2 dB between them. The model reads the chain IIP3 up to 0.57 dB below the transistors (and 0.01 dB above them at ff_cold), and its gain at every code lies within 0.24 dB of theirs. The power bench meters each block at tt: LNA 3.97 mA, VGA 1.66 mA, reference 0.50 mA (of which the VGA's replica M1R 0.11 mA), ladder 0.04 mA. The LNA's replicas MNR and MAR draw 0.29 and 0.02 mA (the same bench's later printout, `signoff sim signoff/ducvga.toml power --corner tt`). The lna_ip3 bench gives the LNA alone an IIP3 of 0.90 dBm at tt. The smallest step under mismatch, 1.06 dB at ss_cold, is the thinnest margin of the run.
 
 Records made outside CI, each by its make target on the same circuits:
 
-- `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted. Every row is met at each of them; the closest are NF 4.41 dB (ff, 1.08 V, 85 C, wcs rppd) and the smallest step 1.41 dB (sf, 1.08 V, -40 C, wcs).
+- `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted, with the design's headroom and NF-margin rows. Every row is met at each of them, NF at 4.25 dB or less (ss, 1.08 V, 85 C, wcs rppd), against the 4.3 dB design row. The S11 stretch (-10 dB) is missed at the five crossings with wcs rppd, -9.42 dB at worst (ff, 1.08 V, 85 C, wcs); it is a stretch row and the crossings are a record. The smallest step there is 1.27 dB (sf, 1.08 V, -40 C, wcs).
 - `make noise-budget` (doc/noise_budget.md): the noise terms at ss_hot and 2.17 GHz, lna_core extracted.
 - `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.csv): the LNA IIP3 against the aux gate bias at tt, schematic.
 - `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -12.2 dBm or better; code 6, where the steering pair is most unequal, gives -12.9 to -16.6 dBm, below -15 dBm at ss_cold (the row bounds code 7 only). It took about 25 minutes of wall time on five cores.

@@ -1,6 +1,6 @@
 # ducvga datasheet
 
-ducvga is a variable-gain receive front end for NB-IoT on IHP SG13G2 at 1.2 V. It takes 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input with 23.3 dB of voltage gain at 900 MHz and maximum code (tt). A 3-bit code sets the gain in eight steps of about 2.2 dB over a 15.4 dB range.
+ducvga is a variable-gain receive front end for NB-IoT on IHP SG13G2 at 1.2 V. It takes 729 to 960 MHz and 1805 to 2170 MHz from one 50 ohm input and drives a mixer input with 23.8 dB of voltage gain at 900 MHz and maximum code (tt). A 3-bit code sets the gain in eight steps of about 2.2 dB over a 15.2 dB range. The RF input is the IP's own bond pad with the kit's ESD diodes.
 
 The LNA is a CMOS inverter with rppd shunt feedback. Its NMOS gate is AC coupled and biased from a replica, and a small weak-inversion auxiliary NMOS sits beside the main NMOS for derivative-superposition g3 cancellation. The VGA is a degenerated NMOS transconductor (M1) under a current-steering cascode pair (M2 to the rppd load, M3 to vdd). The code moves the steering gate vsteer along an rppd tap string below the cascode bias vcas. A reference with its own start-up gives each block the current law its stage needs, and a decoder mapped onto the kit's standard cells turns the code into one-hot tap selects.
 
@@ -19,11 +19,11 @@ rf_in --+--Cin--+-- RG -- lna_core ---- lna_out --Cc--> vga_core ---- rf_out -->
 
 Every figure names its source:
 
-- **extracted**: the chain on transistors with lna_core extracted from its layout (capacitance only) and every other block from its schematic, in the whole run `signoff run signoff/ducvga.toml` on commit 6b6fa77 (verdict SIGNOFF PASS). All chain rows of that run use the extracted core.
+- **extracted**: the chain on transistors with lna_core extracted from its layout (capacitance only) and every other block from its schematic, in the whole run `signoff run signoff/ducvga.toml` on commit 0bf847a (verdict SIGNOFF PASS). All chain rows of that run use the extracted core.
 - **model**: the Verilog-A model (model/ducvga.va), with its parameters fitted at each corner by the model bench of the same run, or by `make model-sweep` from that run's cards (doc/model_sweep.md).
 - **schematic**: blocks run alone from their schematics, named where used.
 
-The plots' footers name the newest commit whose files match the run's recorded inputs (the benches' decks, netlists, GDS and fault patches), so they can name a commit later than 6b6fa77 where only other files changed.
+The plots' footers name the newest commit whose files match the run's recorded inputs (the benches' decks, netlists, GDS and fault patches), so they can name a commit later than 0bf847a where only other files changed.
 
 Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff_cold (1.32 V, -40 C) and ff_hot (1.08 V, 85 C), with the rppd, MIM and HBT corners that signoff/ducvga.limits.toml gives each. Mismatch is 16 fixed-seed samples at each corner.
 
@@ -31,8 +31,8 @@ Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C), ff
 
 | Pin | Direction | Description |
 |---|---|---|
-| rf_in | input | RF input, 50 ohm, AC coupled on chip (24 pF) |
-| rf_out | output | VGA output to the mixer input, DC at about vdd - 0.38 V |
+| rf_in | input | RF input, 50 ohm: the IP's bond pad with ESD diodes to vdd and vss, AC coupled on chip (16 pF) |
+| rf_out | output | VGA output to the mixer input, DC at about vdd - 0.34 V |
 | code[2:0] | input | gain code, static CMOS levels, code 7 is maximum gain |
 | vdd | supply | 1.2 V nominal |
 | vss | ground | |
@@ -53,14 +53,14 @@ The decoder asserts one select line per code. Gains are from rf_in to the mixer 
 
 | code[2:0] | Select | Gain at 900 MHz (dB) | Gain at 1.9 GHz (dB) | vsteer |
 |---|---|---|---|---|
-| 000 | sel[0] | 7.87 | 5.45 | vcas (M3 matches M2) |
-| 001 | sel[1] | 10.14 | 7.73 | tap 6, 225 mV below vcas |
-| 010 | sel[2] | 12.44 | 10.02 | tap 5, 181 mV below vcas |
-| 011 | sel[3] | 14.81 | 12.37 | tap 4, 144 mV below vcas |
-| 100 | sel[4] | 17.02 | 14.50 | tap 3, 106 mV below vcas |
-| 101 | sel[5] | 19.08 | 16.44 | tap 2, 66 mV below vcas |
-| 110 | sel[6] | 21.20 | 18.36 | tap 1, 30 mV below vcas |
-| 111 | sel[7] | 23.29 | 20.20 | vss (M3 off) |
+| 000 | sel[0] | 8.60 | 6.16 | vcas (M3 matches M2) |
+| 001 | sel[1] | 10.88 | 8.44 | tap 6, 225 mV below vcas |
+| 010 | sel[2] | 13.18 | 10.74 | tap 5, 181 mV below vcas |
+| 011 | sel[3] | 15.56 | 13.09 | tap 4, 144 mV below vcas |
+| 100 | sel[4] | 17.77 | 15.23 | tap 3, 106 mV below vcas |
+| 101 | sel[5] | 19.84 | 17.17 | tap 2, 66 mV below vcas |
+| 110 | sel[6] | 21.90 | 19.05 | tap 1, 30 mV below vcas |
+| 111 | sel[7] | 23.84 | 20.77 | vss (M3 off) |
 
 ## Electrical characteristics
 
@@ -68,32 +68,37 @@ Minimum, typical (tt) and maximum over the five corners, at code 7 unless stated
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Voltage gain, rf_in to mixer input | lowest over both bands | 17.78 | 19.23 | 20.81 | dB | extracted, ac |
-| Voltage gain | 900 MHz | 21.64 | 23.29 | 24.18 | dB | extracted, codes |
-| Voltage gain | 1.9 GHz | 18.72 | 20.20 | 21.65 | dB | extracted, codes |
-| Transient gain | 900 MHz, -45 dBm | 21.63 | 23.28 | 24.16 | dB | extracted, function |
-| Noise figure | highest over both bands | 2.74 | 3.56 | 4.34 | dB | extracted, noise |
-| S11 | highest over both bands | -11.32 | -11.30 | -10.91 | dB | extracted, ac |
-| Gain range, codes 0 to 7 | 900 MHz | 15.33 | 15.42 | 15.42 | dB | extracted, codes |
-| Gain range, codes 0 to 7 | 1.9 GHz | 14.67 | 14.76 | 14.86 | dB | extracted, codes |
-| Gain step | both frequencies | 1.35 | 1.85 to 2.37 | 2.55 | dB | extracted, codes |
-| Gain range under mismatch | 900 / 1900 MHz, 16 samples | 15.11 / 14.44 | | | dB | extracted, codes |
-| Gain step under mismatch | 16 samples | 1.16 | | 2.84 | dB | extracted, codes |
-| Chain IIP3 | code 7, 900 and 950 MHz | -12.18 | -9.89 | -9.47 | dBm | model |
-| Chain IIP3 | code 7, 900 and 950 MHz | -11.70 | -9.66 | -9.40 | dBm | extracted, model bench |
-| Chain input P1dB | code 7, 900 MHz | -21.54 | -19.33 | -18.92 | dBm | model, make model-sweep |
-| LNA IIP3, LNA alone | 900 and 950 MHz | | 1.38 | | dBm | extracted, lna_ip3 |
-| Rollett K, LNA | 10 MHz to 10 GHz | 1.40 | 1.40 | 1.47 | | extracted, stability |
-| Rollett abs(delta), LNA | 10 MHz to 10 GHz | 0.35 | 0.41 | 0.45 | | extracted, stability |
+| Voltage gain, rf_in to mixer input | lowest over both bands | 18.45 | 19.80 | 21.36 | dB | extracted, ac |
+| Voltage gain | 900 MHz | 22.23 | 23.84 | 24.69 | dB | extracted, codes |
+| Voltage gain | 1.9 GHz | 19.38 | 20.77 | 22.21 | dB | extracted, codes |
+| Transient gain | 900 MHz, -45 dBm | 22.22 | 23.83 | 24.68 | dB | extracted, function |
+| Noise figure | highest over both bands | 2.63 | 3.42 | 4.15 | dB | extracted, noise |
+| Noise figure under mismatch | highest over both bands, 16 samples | 2.51 | | 4.20 | dB | extracted, noise |
+| S11 | highest over both bands | -10.47 | -10.27 | -10.01 | dB | extracted, ac |
+| S11 under mismatch | 16 samples | | | -9.83 | dB | extracted, ac |
+| Voltage gain under mismatch | lowest over both bands, 16 samples | 18.30 | | | dB | extracted, ac |
+| Gain range, codes 0 to 7 | 900 MHz | 15.16 | 15.24 | 15.25 | dB | extracted, codes |
+| Gain range, codes 0 to 7 | 1.9 GHz | 14.54 | 14.61 | 14.73 | dB | extracted, codes |
+| Gain step | both frequencies | 1.21 | 1.73 to 2.38 | 2.46 | dB | extracted, codes |
+| Gain range under mismatch | 900 / 1900 MHz, 16 samples | 14.94 / 14.31 | | | dB | extracted, codes |
+| Gain step under mismatch | 16 samples | 1.06 | | 2.65 | dB | extracted, codes |
+| Chain IIP3 | code 7, 900 and 950 MHz | -11.66 | -8.73 | -8.38 | dBm | model |
+| Chain IIP3 | code 7, 900 and 950 MHz | -11.19 | -8.49 | -8.39 | dBm | extracted, model bench |
+| Chain input P1dB | code 7, 900 MHz | P1DB_MIN | P1DB_TT | P1DB_MAX | dBm | model, make model-sweep |
+| LNA IIP3, LNA alone | 900 and 950 MHz | | 0.90 | | dBm | extracted, lna_ip3 |
+| Rollett K, LNA | 10 MHz to 10 GHz | 1.33 | 1.35 | 1.41 | | extracted, stability |
+| Rollett abs(delta), LNA | 10 MHz to 10 GHz | 0.34 | 0.38 | 0.42 | | extracted, stability |
 | Reference current after start-up | smallest branch | 12.7 | 19.2 | 22.8 | uA | schematic, startup |
-| Code-change settling to 0.5 dB | 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 | 622 | 739 | 853 | ns | extracted, code_change |
-| Gain excursion beyond the end gains | same changes | 0.027 | 0.036 | 0.067 | dB | extracted, code_change |
-| VDS - VDSsat, LNA NMOS, M1, M2 | smallest | 129.9 | 220.3 | 292.9 | mV | extracted, ac |
-| Supply power | | | 7.36 | | mW | extracted, power |
-| Model gain against transistors | code 7, 900 MHz and 1.9 GHz | 0.009 | 0.013 | 0.015 | dB | model bench |
+| Code-change settling to 0.5 dB of the static gain | 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 | 626 | 760 | 916 | ns | extracted, code_change |
+| Gain excursion beyond the static end gains | same changes | 0.018 | 0.018 | 0.057 | dB | extracted, code_change |
+| VDS - VDSsat, LNA NMOS, M1, M2 | smallest | 152.6 | 241.0 | 310.9 | mV | extracted, ac |
+| VDS - VDSsat under mismatch | smallest, 16 samples | 145.8 | | | mV | extracted, ac |
+| Supply power | | | 7.41 | | mW | extracted, power |
+| Supply power under mismatch | 16 samples at tt | 7.12 | | 7.94 | mW | extracted, power |
+| Model gain against transistors | code 7, 900 MHz and 1.9 GHz | 0.008 | 0.011 | 0.013 | dB | model bench |
 | Decoder setup / hold slack | slow and fast, 5 % derate | | 155.4 / 364.7 | | ns | ORFS flow |
 
-"Min" and "Max" are the lowest and highest of the five corners, so for NF and S11 the max is the worst. The LNA IIP3 and the supply power are run at tt alone.
+"Min" and "Max" are the lowest and highest of the five corners, so for NF and S11 the max is the worst. Under mismatch they are the lowest and highest of the 16 samples at all five corners. The LNA IIP3 and the supply power are run at tt alone.
 
 ## RF input pad
 
@@ -136,11 +141,11 @@ Every plot is generated by scripts/datasheet_plots.py (`make datasheet-plots`) f
 
 ![Gain against frequency for every code](datasheet/gain_codes.png)
 
-The gain falls 2.4 to 3.1 dB between 900 MHz and 1.9 GHz at tt, because the LNA's output pole lies near 2.1 GHz and the VGA's pole pair near 4 GHz (model fits). Code 7 stays above 15 dB over both bands at every corner (extracted).
+The gain falls about 3.1 dB between 900 MHz and 1.9 GHz at tt (codes), because the LNA's output pole lies near 2.1 GHz and the VGA's pole pair near 4 GHz (model fits). Code 7 stays above 15 dB over both bands at every corner (extracted).
 
 ![Noise figure against frequency](datasheet/nf.png)
 
-NF rises with frequency and is worst at 2.17 GHz and ss_hot, 4.34 dB against the 4.5 dB limit (extracted). doc/noise_budget.md gives its terms there.
+NF rises with frequency and is worst at 2.17 GHz and ss_hot, 4.15 dB against the 4.5 dB limit and the design's own 4.3 dB row, and 4.20 dB on the worst of the 16 mismatch samples (extracted). doc/noise_budget.md gives its terms there: the PMOS 0.45 of F - 1, the VGA 0.37, the NMOS 0.33, RF 0.29 and the gate resistances 0.03.
 
 ![S11 against frequency](datasheet/s11.png)
 
@@ -148,7 +153,7 @@ NF rises with frequency and is worst at 2.17 GHz and ss_hot, 4.34 dB against the
 
 ![Gain steps](datasheet/code_steps.png)
 
-The smallest step is 6 to 7 at 1.9 GHz and ss_cold (1.35 dB), where the last tap, 30 mV below vcas, leaves M3 about 14 % of M1's signal current (extracted).
+The smallest step is 6 to 7 at 1.9 GHz and ss_cold (1.21 dB; 1.06 dB on the worst mismatch sample), where the last tap, 30 mV below vcas, leaves M3 about 14 % of M1's signal current (extracted).
 
 ![IIP3 and P1dB per code](datasheet/model_linearity.png)
 
@@ -160,7 +165,7 @@ The aux moves the LNA IIP3 by at most 0.023 dB from off to 36 uA (schematic LNA 
 
 ![Gain through code changes](datasheet/code_change.png)
 
-The gain settles within 0.5 dB of its final value in 853 ns or less and passes at most 0.067 dB beyond the two end gains (extracted, code_change bench).
+The gain settles within 0.5 dB of the new code's static gain in 916 ns or less and passes at most 0.057 dB beyond the two codes' static gains (extracted, code_change bench, which takes the static gains from short runs of each code).
 
 ![lna_core layout](lna_core_layout.png)
 
@@ -170,11 +175,11 @@ The architecture is that of "A Design of NB-IoT Dual Band CMOS Low Noise Amplifi
 
 **Current laws.** The first plan fed every block from one constant-gm reference. That law scales every I R drop and overdrive as 1/(mu R), about 1.5 times at 85 C with bcs rppd, and at 1.08 V the VGA stack went into triode (doc/design_review.rst, R1). Each output of the reference now sums a weak-inversion PTAT/R core and a VGS/R loop in its own finger ratio:
 
-- ivga follows the I(M1) RD law, so the load drop stays near 0.38 V and M1 and M2 keep at least 129.9 mV of VDS over VDSsat at every corner (extracted, margin_min row);
-- ilna holds the LNA gm when cold and is clamped when hot;
+- ivga follows the I(M1) RD law, so the load drop stays near 0.34 V and M1 and M2 keep at least 152.6 mV of VDS over VDSsat at every corner (extracted, margin_min row);
+- ilna takes the two in equal shares at tt, so that the LNA current rises at the hot corners, where NF binds (1.05 and 1.13 of typical at ss_hot and ff_hot), and falls at ss_cold (0.78), where NF, gain and headroom have room;
 - ilad gives tap drops of V0 (0.6 + 0.4 T/300 K), because purely PTAT drops broke the 6-to-7 step at the cold corners while the steering pair sits in moderate inversion (C13, P7).
 
-**VGA without a stacked cascode.** At 1.8 V the combined circuit of section 3.4 stacks an NMOS cascode and a PMOS cascode, each with its own steering pair, so that they reuse one current, and it also switches transistor widths to vary the gain. At 1.2 V VTN plus VTP reaches 1.2 V slow and cold, so neither a self-biased inverter nor the stacked cascode fits. The NMOS gate of the LNA is therefore AC coupled and biased from a replica, and the VGA is an NMOS cascode with one steering pair into a 228 ohm rppd load, varied by steering alone, with M1 degenerated by 20 ohm for its intercept (R4, C7). Code 0 takes vsteer from the vcas node itself, so the minimum gain is set by the M3 to M2 ratio (five) and not by a second diode (R2).
+**VGA without a stacked cascode.** At 1.8 V the combined circuit of section 3.4 stacks an NMOS cascode and a PMOS cascode, each with its own steering pair, so that they reuse one current, and it also switches transistor widths to vary the gain. At 1.2 V VTN plus VTP reaches 1.2 V slow and cold, so neither a self-biased inverter nor the stacked cascode fits. The NMOS gate of the LNA is therefore AC coupled and biased from a replica, and the VGA is an NMOS cascode with one steering pair into a 205 ohm rppd load, varied by steering alone, with M1 degenerated by 10 ohm (R4, C7; halved from the first 20 ohm for NF, D9, with the chain IIP3 on transistors still at -11.19 dBm or better). Code 0 takes vsteer from the vcas node itself, so the minimum gain is set by the M3 to M2 ratio (five) and not by a second diode (R2).
 
 **The aux finding.** The drain current of each transistor of the pair can be written as a double Taylor series in its gate and drain voltages, i = sum of g(m,n) vgs^m vds^n. With the drain swing vds = -A vgs at the LNA's output, the third-order term of the output current is g(3,0) - A g(2,1) + A^2 g(1,2) - A^3 g(0,3). The auxiliary transistor of section 3.2 addresses g(3,0) only. At our voltage gain of about 5.5 the output-voltage and cross terms are about 160 times the gate term, and the aux's own drain swing cancels about 90 % of its own gate term. With the output held at AC ground the same aux does cancel the gate term (+5.8 dB of IIP3, first cut at tt, schematic), so the technique works on the term that it addresses, and that term does not set this LNA's IIP3. The aux is kept at 12u and a few uA so that it costs no gain, NF or S11, and the aux_ip3 stretch row stays unmet (doc/failures.md, C9).
 
@@ -190,32 +195,33 @@ The model bench fits them at each corner: the LNA in place between the 50 ohm po
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| LNA mid-band gain a1 (V/V) | -7.88 | -6.82 | -8.18 | -8.53 | -7.13 |
-| LNA high-pass corner (MHz) | 146 | 128 | 125 | 196 | 133 |
-| LNA pole pair f0 (GHz) / q | 9.87 / 0.208 | 10.15 / 0.217 | 8.96 / 0.214 | 10.94 / 0.202 | 10.31 / 0.210 |
-| LNA port R (ohm) / C (pF) | 46.3 / 1.29 | 47.6 / 1.21 | 48.3 / 1.25 | 39.9 / 1.59 | 45.9 / 1.27 |
-| LNA a3 (V/V^3) / input IIP3 (mV peak) | 97 / 329 | 193 / 217 | 230 / 218 | 94 / 348 | 118 / 283 |
-| LNA input noise en (nV/rtHz) | 0.380 | 0.444 | 0.336 | 0.298 | 0.429 |
-| VGA gain a1, code 7 / code 0 (V/V) | -2.149 / -0.353 | -2.022 / -0.336 | -2.332 / -0.385 | -2.164 / -0.359 | -1.946 / -0.323 |
-| VGA pole pair f0 (GHz) / q, code 7 | 3.98 / 0.498 | 4.07 / 0.495 | 3.64 / 0.494 | 4.47 / 0.509 | 4.01 / 0.498 |
-| VGA a3, code 7 (V/V^3) / input IIP3 (mV peak) | 5.46 / 724 | 7.23 / 611 | 8.66 / 599 | 5.15 / 748 | 5.76 / 671 |
-| VGA input noise en (nV/rtHz) / fn (GHz) | 1.356 / 8.7 | 1.474 / 8.7 | 1.172 / 8.0 | 1.140 / 11.0 | 1.508 / 8.7 |
-| Largest fit error, LNA / VGA (dB) | 0.010 / 0.016 | 0.010 / 0.014 | 0.011 / 0.021 | 0.008 / 0.012 | 0.010 / 0.016 |
-| Gain error, code 7 (dB) | 0.013 | 0.012 | 0.015 | 0.009 | 0.013 |
-| Largest gain error over the codes (dB) | 0.208 | 0.194 | 0.202 | 0.197 | 0.204 |
-| Chain IIP3, model / transistors (dBm) | -9.89 / -9.66 | -10.78 / -10.28 | -12.18 / -11.70 | -9.47 / -9.40 | -9.88 / -9.65 |
-| Chain IIP3 error (dB) | -0.23 | -0.50 | -0.47 | -0.07 | -0.23 |
-| NF error at 900 MHz / 1.9 GHz (dB) | 0.01 / 0.06 | 0.00 / 0.04 | 0.00 / 0.01 | 0.02 / 0.14 | 0.00 / 0.04 |
+| LNA mid-band gain a1 (V/V) | -7.90 | -6.90 | -8.15 | -8.49 | -7.25 |
+| LNA high-pass corner (MHz) | 192 | 170 | 164 | 255 | 177 |
+| LNA pole pair f0 (GHz) / q | 8.93 / 0.213 | 9.14 / 0.224 | 7.89 / 0.216 | 9.76 / 0.208 | 9.54 / 0.217 |
+| LNA port R (ohm) / C (pF) | 54.4 / 1.43 | 55.3 / 1.34 | 56.9 / 1.31 | 47.8 / 1.73 | 53.1 / 1.45 |
+| LNA a3 (V/V^3) / input IIP3 (mV peak) | 95 / 332 | 176 / 229 | 172 / 251 | 95 / 345 | 124 / 279 |
+| LNA input noise en (nV/rtHz) | 0.414 | 0.478 | 0.373 | 0.330 | 0.454 |
+| VGA gain a1, code 7 / code 0 (V/V) | -2.317 / -0.390 | -2.163 / -0.367 | -2.525 / -0.425 | -2.366 / -0.401 | -2.083 / -0.354 |
+| VGA pole pair f0 (GHz) / q, code 7 | 4.27 / 0.497 | 4.36 / 0.495 | 3.89 / 0.495 | 4.83 / 0.506 | 4.32 / 0.497 |
+| VGA a3, code 7 (V/V^3) / input IIP3 (mV peak) | 3.86 / 895 | 6.42 / 670 | 7.66 / 663 | 3.75 / 917 | 4.37 / 797 |
+| VGA input noise en (nV/rtHz) / fn (GHz) | 1.213 / 10.2 | 1.324 / 10.0 | 1.043 / 9.3 | 1.012 / 15.5 | 1.355 / 10.0 |
+| Largest fit error, LNA / VGA (dB) | 0.011 / 0.012 | 0.010 / 0.011 | 0.012 / 0.015 | 0.008 / 0.008 | 0.010 / 0.011 |
+| Gain error, code 7 (dB) | 0.011 | 0.010 | 0.013 | 0.008 | 0.010 |
+| Largest gain error over the codes (dB) | 0.234 | 0.214 | 0.235 | 0.224 | 0.219 |
+| Chain IIP3, model / transistors (dBm) | -8.73 / -8.49 | -10.58 / -10.01 | -11.66 / -11.19 | -8.38 / -8.39 | -9.19 / -8.98 |
+| Chain IIP3 error (dB) | -0.24 | -0.57 | -0.47 | 0.01 | -0.21 |
+| NF error at 900 MHz / 1.9 GHz (dB) | 0.03 / 0.14 | 0.02 / 0.12 | 0.01 / 0.06 | 0.04 / 0.24 | 0.03 / 0.14 |
 
-The model reads the chain IIP3 0.07 to 0.50 dB below the transistors, on the conservative side. Its cubics are real, while the VGA's IM3 sits 167 to 171 deg from its fundamental and the LNA's 172 to 177 deg (both compressive). The LNA is fitted in place with the VGA at code 7 only, and the model's gain at the lower codes reads up to 0.21 dB low, at code 0 and 1.9 GHz.
+The model reads the chain IIP3 up to 0.57 dB below the transistors, on the conservative side, and 0.01 dB above them at ff_cold. Its cubics are real, while the VGA's IM3 sits 171 to 174 deg from its fundamental and the LNA's 162 to 173 deg (both compressive). The LNA is fitted in place with the VGA at code 7 only, and the model's gain at the lower codes reads up to 0.24 dB low, at code 0 and 1.9 GHz.
 
 ## Application notes
 
-- **Code changes and bit skew.** The ladder's tap drivers break before they make, and vsteer slews through 25 kohm into 4.6 pF (about 115 ns at tt), so a change such as 3 to 4 that passes through other codes while the bits skew stays within the two end gains. The code_change bench steps 7 to 0, 0 to 7, 7 to 3, 3 to 4 and 4 to 3 and settles within 853 ns. A 0.5 ns skew of the top bit was run once, at tt with ideal bias laws on an early ladder revision, and not rerun on the final circuit. Hold the code static between changes and change it at most once per microsecond.
+- **Code changes and bit skew.** The ladder's tap drivers break before they make, and vsteer slews through 25 kohm into 4.6 pF (about 115 ns at tt), so a change such as 3 to 4 that passes through other codes while the bits skew stays within the two end gains. The code_change bench steps 7 to 0, 0 to 7, 7 to 3, 3 to 4 and 4 to 3 and settles within 916 ns of the static gains. A 0.5 ns skew of the top bit was run once, at tt with ideal bias laws on an early ladder revision, and not rerun on the final circuit. Hold the code static between changes and change it at most once per microsecond.
 - **Decoder timing.** The code pins are timed against a virtual clock of 520.8 ns, one sample of the receiver's 1.92 MS/s, with 20 % of it for the AGC's register and wiring and 50 % left for the ladder. The stock ORFS flow at the slow and fast Liberty corners with a 5 % derate gives 155.43 ns of setup slack, 364.73 ns of hold slack and no routing violation.
-- **Mixer-input load.** Every figure assumes the load in the operating conditions: 2 pF in series, then 1 kohm in parallel with 150 fF. rf_out sits at about vdd - 0.38 V, so the mixer input must be AC coupled, as the 2 pF of this load is. The VGA block of the model is fitted into this load only.
-- **Area.** lna_core is drawn: 55.36 x 10.40 um (576 um2). The rest is not drawn. Its MIM capacitors sum to about 0.044 mm2 (Cin 24 pF alone 0.016 mm2), so we estimate the whole front end at 0.06 to 0.08 mm2 with its devices and wiring. The decoder's ORFS core is 59.5 x 56.7 um, set by the stock power grid's minimum, for 12 cells. Area is reported and never binding.
-- **Supply.** 7.36 mW at tt (LNA 4.23 mA, VGA 1.67 mA, reference 0.20 mA, ladder 0.04 mA, extracted, power bench).
+- **Mixer-input load.** Every figure assumes the load in the operating conditions: 2 pF in series, then 1 kohm in parallel with 150 fF. rf_out sits at about vdd - 0.34 V, so the mixer input must be AC coupled, as the 2 pF of this load is. The VGA block of the model is fitted into this load only.
+- **Area.** lna_core is drawn: 55.36 x 11.56 um (640 um2). The rest is not drawn. Its MIM capacitors sum to about 0.039 mm2 (Cin 16 pF alone 0.011 mm2), and the bond pad is 80 um across, so the front end without its pad is estimated at 0.05 to 0.07 mm2 with its devices and wiring. The decoder's ORFS core is 59.5 x 56.7 um, set by the stock power grid's minimum, for 12 cells. Area is reported and never binding.
+- **Supply.** 7.41 mW at tt and 7.94 mW on the worst of 16 mismatch samples (extracted, power bench); the branches are in the supply table above.
+- **ESD.** The pad's diodes are the kit's diodevdd_2kv and diodevss_2kv. No ESD event was simulated, and no rating is claimed beyond the kit's name for the devices.
 
 ## Not run
 
@@ -225,4 +231,5 @@ The model reads the chain IIP3 0.07 to 0.50 dB below the transistors, on the con
 - Model P1dB has only third-order terms. It is not compared with a transistor power sweep.
 - The 0.5 ns bit-skew case was run once on an early ladder, and K with the real VGA input once in scratch (1.44 or more); neither is a CI bench.
 - The aux sweep runs on the schematic LNA at tt.
-- Margins that are thin: NF at ss_hot has 0.16 dB left, the smallest step under mismatch at ss_cold and the largest at ff_cold each about 0.16 dB.
+- No ESD event was simulated; the pad's capacitance is an estimate from the layer stack, and the gate resistance an estimate from the drawn geometry, because extraction is capacitance only.
+- Margins that are thin: the smallest step under mismatch at ss_cold has 0.06 dB, S11 at ss_cold 0.01 dB to the -10 dB stretch row (missed at the five crossings with wcs rppd, doc/crossings.md), and power under mismatch 0.06 mW. NF at ss_hot has 0.35 dB to the limit and 0.15 dB to the design's own 4.3 dB row.
