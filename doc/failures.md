@@ -70,7 +70,7 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - The first mix with 2u-long mirrors gave ivga 0.9075 of typical at ss_cold (-5.5 % off its law), and the outputs moved 2.5 % over their compliance range, because the output and diode VDS differ. Fix: 4u mirrors, and the fingers refitted with each user's replica as the load.
 - At three times the core current density (M1 160u at 20 uA) the best ivga mix kept only 0.2 % of its window. Fix: M1 480u. The cost is an M1 VDS of 70 mV at ff_hot, about 2.3 UT.
 - An ideal cascode on the core's M2 cut its supply dependence from 6 % to 0.5 % between 1.08 and 1.32 V, but after refitting ivga and ilad each missed their windows by about 1 %. It was not kept, so ff_cold owes about 4 % of its ilna to the 1.32 V supply.
-- Still open: ilna at ff_cold is 1.048 of typical against the LNA's 0.85 to 1.00. No mix of the two currents holds ss_cold at 0.95 or more and ff_cold at 1.00 or less together. The mix protects ss_cold, where the first cut missed its gain. At ff_cold the LNA gain at 900 MHz is then 17.9 dB, inside its window.
+- Still open: ilna at ff_cold is 1.048 of typical against the LNA's 0.85 to 1.00. No mix of the two currents holds ss_cold at 0.95 or more and ff_cold at 1.00 or less together. The mix protects ss_cold, where the first cut missed its gain. At ff_cold the LNA gain at 900 MHz is then 17.9 dB, inside its window. Later, the NF margin moved the ilna mix to equal core and loop shares, which gives the LNA 1.11 of its typical current at ff_cold and 0.78 at ss_cold (power bench at the five corners); the LNA gain at ff_cold is 17.6 dB at 729 MHz (ac), still inside its window, and the chain IIP3 there is the best of the five corners (-8.39 dBm on transistors).
 
 ## VGA, vcas source and ladder
 - The first ladder sink (16u/4u in weak inversion) copied the input diode 1.08 to 1.13 times over the corners. Fix: 8u/16u devices (1.003 to 1.020) and the string scaled by 1/1.013.
