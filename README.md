@@ -137,16 +137,16 @@ Run the tests, that is the measurement package's and the layout rules' pytest su
 make check
 ```
 
-`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. `make logic` and `make flow` run the decoder's two command benches by hand. The record targets (crossings, noise-budget, aux-sweep, model-sweep) and datasheet-plots run outside CI, and datasheet-plots needs matplotlib. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus, OpenROAD with ORFS, OpenVAF, signoff) and the IHP kit are taken from the machine image.
+`.ci/run` installs pytest and the klayout module where they are missing and calls `make check`. `make logic` and `make flow` run the decoder's two command benches by hand. The record targets (crossings, noise-budget, aux-sweep, model-sweep), `make gate-resistance` and datasheet-plots run outside CI, and datasheet-plots needs matplotlib. The EDA tools (ngspice, xschem, Yosys, Magic, netgen, KLayout, Icarus, OpenROAD with ORFS, OpenVAF, signoff) and the IHP kit are taken from the machine image.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | one schematic and symbol per cell: ducvga, lna, lna_core, vga_core, steer_ladder, cgm_ref, and the code_decoder symbol |
+| xschem/ | one schematic and symbol per cell: ducvga, rf_pad, lna, lna_core, vga_core, steer_ladder, cgm_ref, and the code_decoder symbol |
 | layout/lna_core.tcl | the Magic script that draws lna_core |
 | rtl/code_decoder.sv | the decoder, the only source of its netlist |
-| scripts/ | Yosys mapping of the decoder and its SPICE writer, the symbol writer, the EXTBlock fix-up of the GDS, the layout rules, the layout picture, the record targets (crossings, noise budget, aux sweep, model sweep) and the datasheet's plot generator |
+| scripts/ | Yosys mapping of the decoder and its SPICE writer, the symbol writer, the EXTBlock fix-up of the GDS, the layout rules, the layout picture, the gate-resistance estimate, the record targets (crossings, noise budget, aux sweep, model sweep) and the datasheet's plot generator |
 | benches/ | plain ngspice decks, one per bench, with the mixer-input load and the code drive; benches/model/ holds the model bench's decks; the decoder's two Icarus testbenches |
 | model/ducvga.va | the Verilog-A model of the chain, an LNA block and a VGA block |
 | flow/ | the decoder's ORFS configuration, SDC and run script |
