@@ -203,7 +203,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - A circuit fault that makes the VGA strongly nonlinear also bends the IM3 slope of the LNA measured in place, and a bench that refuses such a record gives the iip3 row no figure to miss.
      - fault coverage of the model
      - The slopes are printed and judged in two rows of their own (2.85 to 3.15 dB/dB). The planted fault, Rs1 entered 52 um wide (5 ohm for 20), moves the model's IIP3 to -16.76 dBm at ss_cold.
-     - faults: vga_degeneration_wide caught by spec:iip3. Slope rows 2.987 to 3.068 dB/dB on the design.
+     - faults: vga_degeneration_wide caught by spec:iip3. Slope rows 2.987 to 3.068 dB/dB on the design. Superseded after D9: with Rs1 at 10 ohm that slip raised the chain IIP3, so the VGA's planted fault is now vga_replica_half (M1R entered with two fingers for four), caught by spec:iip3 at -18.57 dBm at ss_cold in the run on 0bf847a; slope rows 2.979 to 3.091 dB/dB there.
    * - M5
      - Partial steering makes the VGA less linear at some codes than at code 7, so the chain IIP3 at those codes can sit below the code-7 figure that the row judges.
      - datasheet figure, no row

@@ -109,7 +109,7 @@ Each is a patch that signoff applies to a copy, and each is caught in the run ab
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/ladder_segment_length.patch | a tap segment drawn twice its length | step_max |
-| tests/faults/vga_replica_half.patch | the VGA's replica M1R entered with two of M1's fingers for four | iip3 (model, FAULT_IIP3) |
+| tests/faults/vga_replica_half.patch | the VGA's replica M1R entered with two of M1's fingers for four | iip3 (model, -18.57 dBm at ss_cold) |
 | tests/faults/decoder_outputs_swapped.patch | the terms for codes 4 and 5 swapped in the RTL | logic_bench (68 mismatches) |
 | tests/faults/aux_gate_strapped.patch | the aux gate strapped to the main gate in the layout | lvs (lna_core configuration) |
 
