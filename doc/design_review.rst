@@ -208,7 +208,7 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - Partial steering makes the VGA less linear at some codes than at code 7, so the chain IIP3 at those codes can sit below the code-7 figure that the row judges.
      - datasheet figure, no row
      - None in the design; the datasheet gives IIP3 and P1dB for every code from the model with per-code a3.
-     - make model-sweep (doc/model_sweep.md): code 6 gives -12.9 to -16.6 dBm (-16.6 at ss_cold, the VGA's input intercept 344 to 457 mV against 599 to 750 mV at code 7); code 7 gives -12.2 dBm or better.
+     - make model-sweep (doc/model_sweep.md): code 6 gives -12.9 to -16.6 dBm (-16.6 at ss_cold, the VGA's input intercept 344 to 457 mV against 599 to 750 mV at code 7); code 7 gives -12.2 dBm or better. After D9 (Rs1 halved), the sweep on the cards of the run on 0bf847a gives code 6 -14.3 to -18.1 dBm (below -15 dBm at tt, ss_cold and ff_cold; intercept 300 to 415 mV) and code 5 -15.6 dBm at ss_cold; code 7 -11.66 dBm or better. The low-gain mode of D7 is the planned answer.
    * - L1
      - Icarus 13 returns 1 from $isunknown on a known bit when the bit select is an expression, so a reset test written with it counts false unknowns.
      - logic_reset row

@@ -102,3 +102,4 @@ Figures in this section are from `signoff sim signoff/ducvga.toml` on the bench 
 - Rs1 halved put the VGA's and the chain's IM3 slope at ss_cold at 3.17 and 3.18 dB/dB (model), over the 3.15 row. Cause: with less degeneration the VGA gain rose 1.3 dB and M2 left its weakly nonlinear region at -35 dBm per tone. Fix: RD 228 to 205 ohm; the slopes fell to 3.07 dB/dB and the chain IIP3 on transistors rose from -11.47 to -11.03 dBm at ss_cold.
 - With Rs1 halved, the model bench's VGA two-tone at ff_cold put the low-level IM3 18 dB over the empty bins, short of the 20 dB the fit needs. Cause: the rectified swing moves M1's gate bias, which settles through Cc and Rb1 for about 70 ns, and leaks into the bins beside the products; a 5 ps step and reltol 1e-5 left it unchanged. Fix: the record runs to 140 ns and the window opens at 100 ns (28 dB).
 - The planted fault of the VGA (Rs1 entered four times wide) was no longer caught: at 2.5 ohm the chain IIP3 rose to -5.8 dBm at tt and -9.8 dBm at ss_cold (model), and the low-level IM3 fell under the floor check at ff_cold. RL entered twice as long or four times its value moved the chain IIP3 by less than 0.6 dB, M1R twice as wide and Rs1R four times wide raised it, and Rs1 a quarter as wide left it at -12.2 dBm. Fix: the fault is now M1R entered with two fingers for four (M1 well above its current), which gives -18.5 dBm at ss_cold and -15.4 dBm at tt; RD entered twice as long gave -24.4 dBm.
+- Halving Rs1 cost the mid codes linearity: the model sweep on the cards of the whole run gives code 6 -14.3 to -18.1 dBm (was -12.9 to -16.6 dBm) and code 5 -15.6 dBm at ss_cold, under the -15 dBm that the specification holds at code 7 only. Not fixed: code 7 holds -11.66 dBm, and the datasheet tells an AGC to step from 7 to 4; the low-gain mode is the planned answer for input range.
