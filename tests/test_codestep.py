@@ -141,6 +141,15 @@ def figures_of(folder, monkeypatch):
     return dict(post.code_change(post.parser().parse_args(["code_change", *SEQUENCE])))
 
 
+def error_of(folder, monkeypatch, capsys):
+    """What the post prints on stderr when it fails on the sequence, with nothing on stdout."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    assert post.main(["code_change", *SEQUENCE]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    return captured.err
+
+
 @pytest.mark.parametrize("first, second", [((300e-9, 0.2), (100e-9, -0.1)), ((100e-9, -0.1), (300e-9, 0.2))])
 def test_post_judges_each_change_against_the_static_gains(tmp_path, monkeypatch, first, second):
     # Code 7 is 20 dB and code 0 is 5 dB from their static runs. The worst change and the
@@ -179,30 +188,20 @@ def test_post_excursion_beyond_unequal_static_gains(tmp_path, monkeypatch):
 def test_post_with_static_gains_swapped_fails(tmp_path, monkeypatch, capsys):
     save_static(tmp_path, {7: 5.0, 0: 20.0})
     save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["code_change", *SEQUENCE]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "not settled within 0.5 dB of its static 20.000 dB" in captured.err
+    assert "not settled within 0.5 dB of its static 20.000 dB" in error_of(tmp_path, monkeypatch, capsys)
 
 
 def test_post_fails_without_a_static_record(tmp_path, monkeypatch, capsys):
     save_static(tmp_path, {7: 20.0})
     save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["code_change", *SEQUENCE]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "code_change_static_0.dat: cannot read" in captured.err
+    assert "code_change_static_0.dat: cannot read" in error_of(tmp_path, monkeypatch, capsys)
 
 
 def test_post_fails_on_a_short_static_record(tmp_path, monkeypatch, capsys):
     save_static(tmp_path, {7: 20.0})
     save_static(tmp_path, {0: 5.0}, stop=60e-9)
     save(tmp_path, "code_change.dat", two_changes((50e-9, 0.0), (50e-9, 0.0)), START + 2 * INTERVAL)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["code_change", *SEQUENCE]) == 1
-    assert "code_change_static_0.dat: static run of" in capsys.readouterr().err
+    assert "code_change_static_0.dat: static run of" in error_of(tmp_path, monkeypatch, capsys)
 
 
 def test_post_fails_without_its_data(tmp_path, monkeypatch):
