@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building, and M1 to M5 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
+The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building, and M1 to M6 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
 Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 6b6fa77, verdict SIGNOFF PASS. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner. The rows R1 to L1 keep the figures of that run, on the design as it was then signed off. The design changed after it (the pad, the gate resistance, the replicas and the NF levers of D1 to D9), and the figures of the current design are in the rows D1 to P15 and in the README.
 
@@ -209,6 +209,11 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - datasheet figure, no row
      - None in the design; the datasheet gives IIP3 and P1dB for every code from the model with per-code a3.
      - make model-sweep (doc/model_sweep.md): code 6 gives -12.9 to -16.6 dBm (-16.6 at ss_cold, the VGA's input intercept 344 to 457 mV against 599 to 750 mV at code 7); code 7 gives -12.2 dBm or better. After D9 (Rs1 halved), the sweep on the cards of the run on 0bf847a gives code 6 -14.3 to -18.1 dBm (below -15 dBm at tt, ss_cold and ff_cold; intercept 300 to 415 mV) and code 5 -15.6 dBm at ss_cold; code 7 -11.66 dBm or better. The low-gain mode of D7 is the planned answer.
+   * - M6
+     - The datasheet claimed the model's chain P1dB (cubic terms only); on transistors the VGA's output clips first.
+     - documents, no row
+     - P1dB row withdrawn; the datasheet, model sweep and plot say the model leaves out the clipping.
+     - none; documents only
    * - L1
      - Icarus 13 returns 1 from $isunknown on a known bit when the bit select is an expression, so a reset test written with it counts false unknowns.
      - logic_reset row

@@ -234,7 +234,8 @@ def main():
         f"IIP3 is taken from two tones at 900 and 950 MHz at {TWO_TONE_DBM[1]:g} dBm per tone, with the IM3 slope checked "
         f"to {TWO_TONE_DBM[0]:g} dBm. P1dB is the input power at which the 900 MHz gain has fallen 1 dB below its value "
         f"at {SINGLE_DBM[0]:g} dBm, in 1 dB steps. Powers are available from 50 ohm. The model has only a third-order "
-        "term in each block, so its P1dB follows from the same coefficients as its IIP3.",
+        "term in each block, so its P1dB follows from the same coefficients as its IIP3. The model leaves out the VGA's "
+        "output clipping. At code 7 the transistors compress at a lower input power than the model's P1dB.",
         "",
     ]
     for key, title in (("iip3_dbm", "IIP3 (dBm)"), ("p1db_dbm", "P1dB (dBm)"), ("gain_900_db", "Gain at 900 MHz (dB)")):

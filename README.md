@@ -78,7 +78,7 @@ Records made outside CI, each by its make target on the same circuits:
 - `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted, with the design's headroom and NF-margin rows. Every row is met at each of them, NF at 4.25 dB or less (ss, 1.08 V, 85 C, wcs rppd), against the 4.3 dB design row. The S11 stretch (-10 dB) is missed at the five crossings with wcs rppd, -9.42 dB at worst (ff, 1.08 V, 85 C, wcs); it is a stretch row and the crossings are a record. The smallest step there is 1.27 dB (sf, 1.08 V, -40 C, wcs).
 - `make noise-budget` (doc/noise_budget.md): the noise terms at ss_hot and 2.17 GHz, lna_core extracted.
 - `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.csv): the LNA IIP3 against the aux gate bias at tt, schematic.
-- `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -11.66 dBm or better; code 6, where the steering pair is most unequal, gives -14.3 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 -15.6 dBm at ss_cold (the row bounds code 7 only). With the cards of the whole run it took 31 to 34 minutes of wall time on five cores.
+- `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -11.66 dBm or better; code 6, where the steering pair is most unequal, gives -14.3 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 -15.6 dBm at ss_cold (the row bounds code 7 only). The model leaves out the VGA's output clipping. At code 7 the transistors compress at a lower input power than the model's P1dB. With the cards of the whole run it took 31 to 34 minutes of wall time on five cores.
 
 The datasheet is doc/datasheet.md. Its plots (doc/datasheet/) are drawn by `make datasheet-plots` from the whole run's records, the model sweep and the aux sweep.
 

@@ -84,7 +84,6 @@ Minimum, typical (tt) and maximum over the five corners, at code 7 unless stated
 | Gain step under mismatch | 16 samples | 1.06 | | 2.65 | dB | extracted, codes |
 | Chain IIP3 | code 7, 900 and 950 MHz | -11.66 | -8.73 | -8.38 | dBm | model |
 | Chain IIP3 | code 7, 900 and 950 MHz | -11.19 | -8.49 | -8.39 | dBm | extracted, model bench |
-| Chain input P1dB | code 7, 900 MHz | -21.02 | -18.12 | -17.83 | dBm | model, make model-sweep |
 | LNA IIP3, LNA alone | 900 and 950 MHz | | 0.90 | | dBm | extracted, lna_ip3 |
 | Rollett K, LNA | 10 MHz to 10 GHz | 1.33 | 1.35 | 1.41 | | extracted, stability |
 | Rollett abs(delta), LNA | 10 MHz to 10 GHz | 0.34 | 0.38 | 0.42 | | extracted, stability |
@@ -157,7 +156,7 @@ The smallest step is 6 to 7 at 1.9 GHz and ss_cold (1.21 dB; 1.06 dB on the wors
 
 ![IIP3 and P1dB per code](datasheet/model_linearity.png)
 
-IIP3 and P1dB per code are from the model (make model-sweep, doc/model_sweep.md), with the VGA's third-order coefficient taken at each code from its own transistor two-tone. Code 7 meets the -15 dBm of the specification at every corner (-11.66 dBm or better). The VGA is least linear at code 6, where M3 begins to take a share of the signal current, and its input intercept falls to 300 to 415 mV against 663 to 916 mV at code 7. The chain IIP3 at code 6 is then -14.3 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 reaches -15.6 dBm at ss_cold. Halving M1's degeneration for NF (D9) cost the mid codes about 1.5 dB here (code 6 was -12.9 to -16.6 dBm). The specification bounds code 7 only, so no row fails. An AGC that must hold -15 dBm at every code can step from 7 directly to 4 (-11.8 dBm or better). At ff_cold the VGA's cubic at codes 1 and 2 lies near a null and its IM3 slope leaves 3 +/- 0.15 dB/dB (3.53 and 2.77), so the -1.9 and -2.6 dBm figures there and their P1dB are not claimed. Elsewhere P1dB lies about 9.4 dB below IIP3.
+IIP3 and P1dB per code are from the model (make model-sweep, doc/model_sweep.md), with the VGA's third-order coefficient taken at each code from its own transistor two-tone. Code 7 meets the -15 dBm of the specification at every corner (-11.66 dBm or better). The VGA is least linear at code 6, where M3 begins to take a share of the signal current, and its input intercept falls to 300 to 415 mV against 663 to 916 mV at code 7. The chain IIP3 at code 6 is then -14.3 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 reaches -15.6 dBm at ss_cold. Halving M1's degeneration for NF (D9) cost the mid codes about 1.5 dB here (code 6 was -12.9 to -16.6 dBm). The specification bounds code 7 only, so no row fails. An AGC that must hold -15 dBm at every code can step from 7 directly to 4 (-11.8 dBm or better). At ff_cold the VGA's cubic at codes 1 and 2 lies near a null and its IM3 slope leaves 3 +/- 0.15 dB/dB (3.53 and 2.77), so the -1.9 and -2.6 dBm figures there and their P1dB are not claimed. The model's P1dB comes from its cubic terms alone. On transistors the VGA's output clips first, so the chain compresses at a lower input power than the model's P1dB, which is not claimed.
 
 ![LNA IIP3 against aux bias](datasheet/aux_sweep.png)
 
@@ -228,7 +227,7 @@ The model reads the chain IIP3 up to 0.57 dB below the transistors, on the conse
 - The whole front end is not drawn. Only lna_core is laid out, extracted and run extracted (capacitance only, no resistance).
 - ngspice has no periodic noise analysis; NF is from .noise at code 7 only. The model's noise is fitted at code 7 only.
 - The model's S11 is fitted at 850 to 1000 MHz, where its dBm figures are taken, and is not claimed in the high band. The LNA block is fitted at code 7, and the model's gain at code 0 reads about 0.2 dB low at 1.9 GHz against the transistors.
-- Model P1dB has only third-order terms. It is not compared with a transistor power sweep.
+- Model P1dB has only third-order terms. A transistor power sweep at code 7 compresses at a lower input power than the model's P1dB.
 - The 0.5 ns bit-skew case was run once on an early ladder, and K with the real VGA input once in scratch (1.44 or more); neither is a CI bench.
 - The aux sweep runs on the schematic LNA at tt.
 - No ESD event was simulated; the pad's capacitance is an estimate from the layer stack, and the gate resistance an estimate from the drawn geometry, because extraction is capacitance only.
