@@ -18,10 +18,10 @@ of the I RD law the VGA needs: 1.19, 0.94, 1.04 and 1.06 of typical at ss_hot, s
 Note that ff_cold runs at 1.32 V and owes about 4 % of its figure to the supply: the drain of M2 follows
 vdd, and the core current rises 6 % from 1.08 V to 1.32 V. With an ideal cascode on M2 and the same fingers,
 ff_cold fell to 1.03 and ss_hot rose to 1.21.
-ilad: 24 core and 6 loop fingers, so the drop on any rppd follows 0.46 + 0.54 T/300 K within 3 % at the
-five corners. The loop current rises for slow MOS and the core's does not, and at -40 C the 6-to-7 step
-follows the last tap's drop closely, so the loop share is kept small: at -40 C and 1.08 V the last tap sits
-197 mV below vcas slow and 192 mV fast.
+ilad: 22 core and 8 loop fingers, so the drop on any rppd follows 0.56 + 0.44 T/300 K within 2 % at the
+five corners. The loop current rises for slow MOS and the core's does not, and at -40 C the 6-to-7 step follows
+the last tap's drop closely: at -40 C and 1.08 V the last tap sits 201 mV below vcas slow and 190 mV fast.
+A larger core share narrows that gap but lowers the hot steps with wcs rppd, and 22 to 8 balances the two.
 ilna: 242 core and 179 loop fingers, equal shares of 291 uA at typical into the LNA's 4-finger replica.
 The typical value is set by the power row under mismatch (the worst of 16 samples at 7.94 mW), so the NF
 at the hot corners is bought with the law: the core's rise with temperature now carries half of it, and the
@@ -152,18 +152,18 @@ C {lab_pin.sym} 1430 -300 0 0 {name=l56 lab=pc}
 C {lab_pin.sym} 1470 -270 0 1 {name=l57 lab=ivga}
 C {lab_pin.sym} 1470 -300 0 1 {name=l58 lab=vdd}
 T {80 loop fingers} 1390 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=M7 l=4u w=96u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1750 -300 0 0 {name=M7 l=4u w=88u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1770 -330 0 1 {name=l59 lab=vdd}
 C {lab_pin.sym} 1730 -300 0 0 {name=l60 lab=pg}
 C {lab_pin.sym} 1770 -270 0 1 {name=l61 lab=ilad}
 C {lab_pin.sym} 1770 -300 0 1 {name=l62 lab=vdd}
-T {24 core fingers} 1690 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M8 l=4u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {22 core fingers} 1690 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M8 l=4u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l63 lab=vdd}
 C {lab_pin.sym} 1980 -300 0 0 {name=l64 lab=pc}
 C {lab_pin.sym} 2020 -270 0 1 {name=l65 lab=ilad}
 C {lab_pin.sym} 2020 -300 0 1 {name=l66 lab=vdd}
-T {6 loop fingers} 1940 -250 0 0 0.2 0.2 {}
+T {8 loop fingers} 1940 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -300 0 0 {name=M16 l=4u w=968u ng=242 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -330 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 2280 -300 0 0 {name=l68 lab=pg}

@@ -59,35 +59,34 @@ C {lab_pin.sym} 500 -270 0 0 {name=l26 lab=vss}
 T {4 pF: AC ground for the M2 gate} 520 -330 0 0 0.2 0.2 {}
 T {TAP STRING} 700 -700 0 0 0.3 0.3 {}
 T {rppd 2u wide at 20 uA, for matching. The reference sets that current as a voltage over an rppd, close to
-V0 (0.46 + 0.54 T/300 K) and nearly free of the MOS corner, so the drops follow the steering pair's curve
-and not the rppd corner. Taps 31, 67, 108, 147, 185 and 230 mV below vcas at typical give steps near 2 dB.
-The last tap sets the 6-to-7 step, which spans 1.15 dB (ss, -40 C, 1.32 V) to 2.86 dB (ff, -40 C, 1.08 V)
-on the worst mismatch samples. 4 mV more drop on the last tap leaves the first at 1.01 dB, and 3 mV less
-leaves the second at 2.99 dB.} 700 -660 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=R0 w=2e-6 l=11.875e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+V0 (0.56 + 0.44 T/300 K), so the drops follow the steering pair's curve and not the rppd corner. Taps 30, 66,
+106, 144, 182 and 225 mV below vcas at typical give steps near 2 dB. The last tap sets the 6-to-7 step, which
+spans 1.07 dB (ss, -40 C, 1.32 V) to 2.93 dB (ff, -40 C, 1.08 V) on the worst mismatch samples and moves
+0.035 to 0.046 dB per mV of that drop, so 2 mV either way takes one end out of 1 to 3 dB.} 700 -660 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 700 -450 0 0 {name=R0 w=2e-6 l=11.404e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 -480 0 0 {name=l27 lab=vcas}
 C {lab_pin.sym} 700 -420 0 0 {name=l28 lab=t1}
-T {1.57k} 710 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 850 -450 0 0 {name=R1 w=2e-6 l=14.311e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.51k} 710 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 850 -450 0 0 {name=R1 w=2e-6 l=13.742e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 -480 0 0 {name=l29 lab=t1}
 C {lab_pin.sym} 850 -420 0 0 {name=l30 lab=t2}
-T {1.88k} 860 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R2 w=2e-6 l=15.93e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.81k} 860 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -450 0 0 {name=R2 w=2e-6 l=15.298e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 -480 0 0 {name=l31 lab=t2}
 C {lab_pin.sym} 1000 -420 0 0 {name=l32 lab=t3}
-T {2.09k} 1010 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1150 -450 0 0 {name=R3 w=2e-6 l=15.12e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {2.01k} 1010 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1150 -450 0 0 {name=R3 w=2e-6 l=14.52e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1150 -480 0 0 {name=l33 lab=t3}
 C {lab_pin.sym} 1150 -420 0 0 {name=l34 lab=t4}
-T {1.99k} 1160 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1300 -450 0 0 {name=R4 w=2e-6 l=14.715e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.91k} 1160 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1300 -450 0 0 {name=R4 w=2e-6 l=14.131e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 -480 0 0 {name=l35 lab=t4}
 C {lab_pin.sym} 1300 -420 0 0 {name=l36 lab=t5}
-T {1.94k} 1310 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=2e-6 l=17.764e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {1.86k} 1310 -460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1450 -450 0 0 {name=R5 w=2e-6 l=16.445e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1450 -480 0 0 {name=l37 lab=t5}
 C {lab_pin.sym} 1450 -420 0 0 {name=l38 lab=t6}
-T {2.33k} 1460 -460 0 0 0.2 0.2 {}
+T {2.16k} 1460 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -300 0 0 {name=MLS l=16u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 0 {name=l39 lab=t6}
 C {lab_pin.sym} 680 -300 0 0 {name=l40 lab=ilad}
