@@ -8,10 +8,10 @@ The same points are kept unrounded in doc/aux_sweep.csv, from which scripts/data
 | Aux gate drive | Gate voltage | Aux current | Aux gm | IIP3 | Change from aux off |
 |---|---|---|---|---|---|
 | 0.00 V | 0.000 V | 0.00 uA | 0.000 mS | 0.49 dBm | +0.000 dB |
-| 0.20 V | 0.200 V | 0.06 uA | 0.002 mS | 0.49 dBm | +0.001 dB |
-| 0.25 V | 0.250 V | 0.24 uA | 0.007 mS | 0.49 dBm | +0.001 dB |
+| 0.20 V | 0.200 V | 0.06 uA | 0.002 mS | 0.49 dBm | +0.002 dB |
+| 0.25 V | 0.250 V | 0.24 uA | 0.007 mS | 0.49 dBm | +0.002 dB |
 | 0.30 V | 0.300 V | 0.97 uA | 0.027 mS | 0.49 dBm | +0.000 dB |
 | 0.35 V | 0.350 V | 3.74 uA | 0.098 mS | 0.48 dBm | -0.007 dB |
 | 0.40 V | 0.400 V | 12.96 uA | 0.298 mS | 0.47 dBm | -0.023 dB |
 | 0.45 V | 0.450 V | 36.20 uA | 0.656 mS | 0.48 dBm | -0.011 dB |
-| replica, 20 uA | 0.340 V | 2.86 uA | 0.076 mS | 0.48 dBm | -0.005 dB |
+| replica, 20 uA | 0.340 V | 2.86 uA | 0.076 mS | 0.48 dBm | -0.004 dB |

@@ -20,16 +20,16 @@ Run: `signoff run build/crossings/crossings.toml --only spec`, verdict line `SIG
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage gain, input port to mixer load, code 7, both bands | at least 15 | 17.909 | dB | ss_1v08_85_wcs | 17.909 | 22.087 | met on the schematic |
-| Noise figure, code 7, both bands, from .noise | at most 4.5 | 4.2495 | dB | ss_1v08_85_wcs | 2.5839 | 4.2495 | met on the schematic |
+| Voltage gain, input port to mixer load, code 7, both bands | at least 15 | 17.908 | dB | ss_1v08_85_wcs | 17.908 | 22.083 | met on the schematic |
+| Noise figure, code 7, both bands, from .noise | at most 4.5 | 4.2498 | dB | ss_1v08_85_wcs | 2.5841 | 4.2498 | met on the schematic |
 | S11, code 7, both bands | at most -7 | -9.4151 | dB | ff_1v08_85_wcs | -10.81 | -9.4151 | met on the schematic |
-| Gain range over the 8 codes at 900 MHz | at least 12 | 15.095 | dB | ff_1v08_85_wcs | 15.095 | 15.271 | met on the schematic |
-| Gain range over the 8 codes at 1.9 GHz | at least 12 | 14.367 | dB | ff_1v08_85_wcs | 14.367 | 14.778 | met on the schematic |
-| Smallest gain step, 900 MHz and 1.9 GHz | at least 1 | 1.2697 | dB | sf_1v08_m40_wcs | 1.2697 | 1.8924 | met on the schematic |
-| Largest gain step, 900 MHz and 1.9 GHz | at most 3 | 2.5016 | dB | ff_1v08_85_wcs | 2.3125 | 2.5016 | met on the schematic |
+| Gain range over the 8 codes at 900 MHz | at least 12 | 15.096 | dB | ff_1v08_85_wcs | 15.096 | 15.271 | met on the schematic |
+| Gain range over the 8 codes at 1.9 GHz | at least 12 | 14.367 | dB | ff_1v08_85_wcs | 14.367 | 14.776 | met on the schematic |
+| Smallest gain step, 900 MHz and 1.9 GHz | at least 1 | 1.3322 | dB | ss_1v08_85_wcs | 1.3322 | 1.862 | met on the schematic |
+| Largest gain step, 900 MHz and 1.9 GHz | at most 3 | 2.5511 | dB | ff_1v08_85_wcs | 2.3198 | 2.5511 | met on the schematic |
 | LNA Rollett K, 10 MHz to 10 GHz | at least 1 | 1.3185 |  | sf_1v08_m40_wcs | 1.3185 | 1.3823 | met on the schematic |
 | LNA Rollett \|delta\|, 10 MHz to 10 GHz | at most 1 | 0.43226 |  | ss_1v08_85_wcs | 0.33725 | 0.43226 | met on the schematic |
 | Reference current after a supply ramp from all nodes at zero | at least 10 | 13.047 | uA | ff_1v08_85_wcs | 13.047 | 17.944 | met on the schematic |
 | S11, code 7, both bands | at most -10 | -9.4151 | dB | ff_1v08_85_wcs | -10.81 | -9.4151 | missed on the schematic (stretch) |
-| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 | at least 50 | 154.2 | mV | sf_1v08_m40_typ | 154.2 | 291.65 | met on the schematic |
-| Noise figure, code 7, both bands, 0.2 dB inside the specification's limit | at most 4.3 | 4.2495 | dB | ss_1v08_85_wcs | 2.5839 | 4.2495 | met on the schematic |
+| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 | at least 50 | 153.15 | mV | sf_1v08_m40_typ | 153.15 | 290.43 | met on the schematic |
+| Noise figure, code 7, both bands, 0.2 dB inside the specification's limit | at most 4.3 | 4.2498 | dB | ss_1v08_85_wcs | 2.5841 | 4.2498 | met on the schematic |

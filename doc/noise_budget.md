@@ -14,7 +14,7 @@ The noise figure there is 4.15 dB. A device's term in F - 1 is its share of the 
 | LNA load RL | 0.60 % | 0.017 |
 | LNA gate resistances (RGN, RGP, RGA) | 1.11 % | 0.032 |
 | LNA bias resistors and replicas | 0.27 % | 0.008 |
-| VGA | 13.06 % | 0.371 |
+| VGA | 13.07 % | 0.371 |
 | RF pad and its diodes | 0.01 % | 0.000 |
 | Mixer load | 0.93 % | 0.026 |
 | Ladder and decoder | 0.01 % | 0.000 |
