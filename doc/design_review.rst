@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1, S2, A1 and A2 are cases met while building, and M1 to M6 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
+The plan was reviewed before design by reviewers who had only the requirements and the plan (R1 to R7). The first cut was then measured at every corner, at the crossings of the ranges and in time (C1 to C11), two probes of the VGA's cure added C12 and C13, and the revised plan was reviewed twice more (P1 to P10). S1 to S3, A1 and A2 are cases met while building, and M1 to M6 and L1 while building the model and the logic. The table keeps each failing case, its severity, the fix or the reason for none, and the run that covers it with its result.
 
 Unless a row says otherwise, results come from one whole run, ``signoff run signoff/ducvga.toml`` on commit 6b6fa77, verdict SIGNOFF PASS. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic. Core figures come from ``signoff run signoff/lna_core.toml`` on the same commit, verdict SIGNOFF PASS. Corners are tt, ss_hot, ss_cold, ff_cold and ff_hot, and mismatch is 16 fixed-seed samples at each corner. The rows R1 to L1 keep the figures of that run, on the design as it was then signed off. The design changed after it (the pad, the gate resistance, the replicas and the NF levers of D1 to D9), and the figures of the current design are in the rows D1 to P15 and in the README.
 
@@ -174,6 +174,11 @@ Unless a row says otherwise, results come from one whole run, ``signoff run sign
      - risks the step rows at the corners
      - Superseded by the V0 law of P7.
      - codes as in C13.
+   * - S3
+     - The 6-to-7 step fell to 0.92 dB on the samples at ss, -40 C, 1.32 V, which no corner ran.
+     - binding step row
+     - ilad 22/8 core and loop fingers, string rescaled; rows step_min_supply, step_max_supply.
+     - run on ff6364d: 1.067 and 2.934 dB.
    * - A1
      - The LNA is conditionally stable above 4 GHz (K 0.67 at 10 GHz).
      - fails the stability row

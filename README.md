@@ -21,31 +21,31 @@ rf_in --+--Cin--+-- RG -- lna_core ---- lna_out --Cc--> vga_core ---- rf_out -->
 - LNA: NMOS 168u and PMOS 200u at 3.98 mA (tt), RF 455 ohm, and a 25 ohm rppd (RISO) between the drains and the core's output, outside the feedback loop. RISO raises the output port's resistance, which holds Rollett K above 1.3 with no shunt damper in band. RL (1.3 kohm to a 10 pF AC ground) sets the LNA gain. The aux (12u) shares the main NMOS's diffusion. The gate resistance of each device, estimated from the drawn core (`make gate-resistance`: MN 1.93, MP 1.59, MA 17.6 ohm at 27 C), sits at the core's gate pins, and the NMOS replica is four of MN's fingers.
 - VGA: M1 134u with 10 ohm degeneration, M2 120u, M3 600u and RD 205 ohm. Its current holds I(M1) RD at about 0.34 V at every corner, set through a replica of four of M1's fingers. vcas comes from a flipped voltage follower that balances the margins of M1 and M2, and the tap string and code 0 hang from that one node.
 - Ladder: a 2u rppd string at 20 uA with taps 30 to 225 mV below vcas. vsteer is slew-limited by 25 kohm into 4.6 pF, and the tap drivers break before they make.
-- Reference: a weak-inversion beta multiplier (PTAT/R) with its start-up and a VGS/R loop. Each output sums the two in its own finger ratio: ivga on the I RD law, ilna in equal shares so that the LNA current rises at the hot corners where NF binds, ilad with tap drops on V0 (0.6 + 0.4 T/300 K).
+- Reference: a weak-inversion beta multiplier (PTAT/R) with its start-up and a VGS/R loop. Each output sums the two in its own finger ratio: ivga on the I RD law, ilna in equal shares so that the LNA current rises at the hot corners where NF binds, ilad with tap drops on about V0 (0.56 + 0.44 T/300 K), mostly from the core so that the last tap moves little with the MOS corner.
 
 The design review and its covering runs are in doc/design_review.rst, the failures met on the way in doc/failures.md.
 
 ## Results
 
-The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit 0bf847a, verdict SIGNOFF PASS, with signoff/pending empty. In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, with rf_pad at the input and the gate-resistance estimate at the core's pins, so every chain figure below is on the extracted core (extracted). The model rows judge the Verilog-A model whose parameters the model bench fits at the same corner (model). The decoder rows run once, on its RTL and gate netlist and through the ORFS flow. Later commits change the documents and add two printed currents to the power bench.
+The figures come from one whole run, `signoff run signoff/ducvga.toml` on commit ff6364d, verdict SIGNOFF PASS. signoff/pending holds one item of the project's own, a step found outside CI (below). In that run lna_core is extracted from its layout (capacitance only) and every other block is simulated from its schematic, with rf_pad at the input and the gate-resistance estimate at the core's pins, so every chain figure below is on the extracted core (extracted). The model rows judge the Verilog-A model whose parameters the model bench fits at the same corner (model). The decoder rows run once, on its RTL and gate netlist and through the ORFS flow.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|---|
 | Chain transient gain, 900 MHz, code 7 (dB) | at least 15 | 23.83 | 22.22 | 24.64 | 24.68 | 22.32 | met |
-| Voltage gain, both bands, code 7 (dB) | at least 15 | 19.80 | 18.45 | 19.91 | 21.36 | 18.58 | met |
+| Voltage gain, both bands, code 7 (dB) | at least 15 | 19.80 | 18.45 | 19.90 | 21.36 | 18.59 | met |
 | Noise figure, both bands, code 7 (dB) | at most 4.5 | 3.42 | 4.15 | 2.88 | 2.63 | 4.03 | met |
 | S11, both bands, code 7 (dB) | at most -7 | -10.27 | -10.24 | -10.01 | -10.47 | -10.06 | met |
 | Gain range, 900 MHz (dB) | at least 12 | 15.24 | 15.18 | 15.20 | 15.25 | 15.16 | met |
 | Gain range, 1.9 GHz (dB) | at least 12 | 14.61 | 14.57 | 14.58 | 14.73 | 14.54 | met |
-| Smallest step (dB) | at least 1 | 1.73 | 1.76 | 1.21 | 1.96 | 1.79 | met |
-| Largest step (dB) | at most 3 | 2.38 | 2.37 | 2.46 | 2.44 | 2.31 | met |
-| Gain range under mismatch, 900 / 1900 MHz (dB) | at least 12 | 15.02 / 14.39 | 14.96 / 14.34 | 14.95 / 14.33 | 15.04 / 14.52 | 14.94 / 14.31 | met |
-| Steps under mismatch (dB) | 1 to 3 | 1.58 to 2.43 | 1.63 to 2.43 | 1.06 to 2.53 | 1.92 to 2.65 | 1.76 to 2.47 | met |
+| Smallest step (dB) | at least 1 | 1.74 | 1.76 | 1.37 | 1.95 | 1.72 | met |
+| Largest step (dB) | at most 3 | 2.40 | 2.39 | 2.43 | 2.52 | 2.35 | met |
+| Gain range under mismatch, 900 / 1900 MHz (dB) | at least 12 | 15.02 / 14.39 | 14.96 / 14.34 | 14.95 / 14.32 | 15.04 / 14.52 | 14.94 / 14.31 | met |
+| Steps under mismatch (dB) | 1 to 3 | 1.61 to 2.44 | 1.64 to 2.44 | 1.23 to 2.50 | 1.91 to 2.76 | 1.69 to 2.47 | met |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 1.35 | 1.41 | 1.33 | 1.35 | 1.38 | met |
 | Rollett abs(delta) | at most 1 | 0.38 | 0.40 | 0.42 | 0.34 | 0.39 | met |
 | Reference current after start-up, smallest branch (uA) | at least 10 | 19.2 | 22.8 | 12.7 | 17.7 | 16.8 | met |
 | Total supply power (mW) | at most 8 | 7.41 | | | | | met |
-| Chain IIP3, code 7, model (dBm) | at least -15 | -8.73 | -10.58 | -11.66 | -8.38 | -9.19 | met |
+| Chain IIP3, code 7, model (dBm) | at least -15 | -8.73 | -10.58 | -11.67 | -8.38 | -9.19 | met |
 | Model against transistors, code-7 gain (dB) | at most 1 | 0.011 | 0.010 | 0.013 | 0.008 | 0.010 | met |
 | Decoder bench, mismatches on RTL and gates | at most 0 | 0 | | | | | met |
 | Decoder reset test, unknown outputs | at most 0 | 0 | | | | | met |
@@ -59,26 +59,30 @@ Mismatch is 16 fixed-seed samples at each corner. The configuration adds rows of
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 152.6 | ss_hot |
-| Chain IIP3 on transistors, -45 dBm per tone, from the model bench (dBm) | at least -13 | -11.19 | ss_cold |
+| Smallest VDS - VDSsat of the LNA NMOS, M1 and M2 (mV) | at least 50 | 152.2 | ss_hot |
+| Chain IIP3 on transistors, -45 dBm per tone, from the model bench (dBm) | at least -13 | -11.20 | ss_cold |
 | IM3 slopes of the model bench's four two-tones, -45 to -35 dBm (dB/dB) | 2.85 to 3.15 | 2.979 to 3.091 | ff_cold, ff_hot |
-| Code-change settling to 0.5 dB of the static gain, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 915.6 | ss_cold, 7 to 3 |
+| Code-change settling to 0.5 dB of the static gain, 7 to 0, 0 to 7, 7 to 3, 3 to 4, 4 to 3 (ns) | at most 1000 | 917.8 | ss_cold, 7 to 3 |
 | Gain excursion beyond the two codes' static gains (dB) | at most 0.5 | 0.057 | ss_hot |
 | Noise figure at the nominal device, both bands, code 7 (dB) | at most 4.3 | 4.15 | ss_hot |
 | Voltage gain under mismatch, code 7 (dB) | at least 15 | 18.30 | ss_hot, sample 3 |
 | S11 under mismatch, code 7 (dB) | at most -7 | -9.83 | ss_cold, sample 10 |
 | Noise figure under mismatch, code 7 (dB) | at most 4.5 | 4.20 | ss_hot, sample 13 |
-| Smallest VDS - VDSsat under mismatch (mV) | at least 50 | 145.8 | ss_hot, sample 16 |
+| Smallest VDS - VDSsat under mismatch (mV) | at least 50 | 145.3 | ss_hot, sample 16 |
 | Total supply power under mismatch, tt only (mW) | at most 8 | 7.94 | tt, sample 10 |
+| Smallest step under mismatch, ss with wcs passives, -40 and 85 C, vdd 1.2 and 1.32 V (dB) | at least 1 | 1.067 | ss_cold, -40 C, 1.32 V, sample 3 |
+| Largest step under mismatch, ff_cold at vdd 1.08 and 1.2 V (dB) | at most 3 | 2.934 | ff_cold, 1.08 V, sample 16 |
 
-The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.6 dB at 729 MHz and 13.7 to 15.4 dB at 2.17 GHz, and the chain droops 3.5 to 5.2 dB between them. The model reads the chain IIP3 up to 0.57 dB below the transistors (and 0.01 dB above them at ff_cold), and its gain at every code lies within 0.24 dB of theirs. The power bench meters each block at tt: LNA 3.97 mA, VGA 1.66 mA, reference 0.50 mA (of which the VGA's replica M1R 0.11 mA), ladder 0.04 mA. The LNA's replicas MNR and MAR draw 0.29 and 0.02 mA (the same bench's later printout, `signoff sim signoff/ducvga.toml power --corner tt`). The lna_ip3 bench gives the LNA alone an IIP3 of 0.90 dBm at tt. The smallest step under mismatch, 1.06 dB at ss_cold, is the thinnest margin of the run.
+The benches print more than the rows, here from the same run. The LNA alone gives 16.1 to 17.6 dB at 729 MHz and 13.7 to 15.4 dB at 2.17 GHz, and the chain droops 3.5 to 5.2 dB between them. The model reads the chain IIP3 up to 0.57 dB below the transistors (and 0.01 dB above them at ff_cold), and its gain at every code lies within 0.24 dB of theirs. The power bench meters each block at tt: LNA 3.97 mA, VGA 1.66 mA, reference 0.50 mA (of which the VGA's replica M1R 0.11 mA), ladder 0.04 mA. The LNA's replicas MNR and MAR draw 0.29 and 0.02 mA. The lna_ip3 bench gives the LNA alone an IIP3 of 0.90 dBm at tt. The thinnest margins of the run are the power under mismatch (0.06 mW) and the gain steps across the supply, 0.07 dB inside their limits at each end.
 
 Records made outside CI, each by its make target on the same circuits:
 
-- `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted, with the design's headroom and NF-margin rows. Every row is met at each of them, NF at 4.25 dB or less (ss, 1.08 V, 85 C, wcs rppd), against the 4.3 dB design row. The S11 stretch (-10 dB) is missed at the five crossings with wcs rppd, -9.42 dB at worst (ff, 1.08 V, 85 C, wcs); it is a stretch row and the crossings are a record. The smallest step there is 1.27 dB (sf, 1.08 V, -40 C, wcs).
+- `make crossings` (doc/crossings.md): the short benches at ten crossings of the supply, temperature and passive ranges, lna_core extracted, with the design's headroom and NF-margin rows. Every row is met at each of them, NF at 4.25 dB or less (ss, 1.08 V, 85 C, wcs rppd), against the 4.3 dB design row. The S11 stretch (-10 dB) is missed at the five crossings with wcs rppd, -9.42 dB at worst (ff, 1.08 V, 85 C, wcs); it is a stretch row and the crossings are a record. The smallest step there is 1.33 dB (ss, 1.08 V, 85 C, wcs) and the largest 2.55 dB (ff, 1.08 V, 85 C, wcs).
 - `make noise-budget` (doc/noise_budget.md): the noise terms at ss_hot and 2.17 GHz, lna_core extracted.
 - `make aux-sweep` (doc/aux_sweep.md and doc/aux_sweep.csv): the LNA IIP3 against the aux gate bias at tt, schematic.
-- `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -11.66 dBm or better; code 6, where the steering pair is most unequal, gives -14.3 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 -15.6 dBm at ss_cold (the row bounds code 7 only). The model leaves out the VGA's output clipping. At code 7 the transistors compress at a lower input power than the model's P1dB. With the cards of the whole run it took 31 to 34 minutes of wall time on five cores.
+- `make model-sweep` (doc/model_sweep.md and doc/model_sweep.csv): P1dB and IIP3 for every code at every corner from the model, with the VGA's a3 at each code from its own transistor two-tone. Code 7 gives -11.67 dBm or better; code 6, where the steering pair is most unequal, gives -14.4 to -18.1 dBm, below -15 dBm at tt, ss_cold and ff_cold, and code 5 -15.3 dBm at ss_cold (the row bounds code 7 only). The model leaves out the VGA's output clipping. At code 7 the transistors compress at a lower input power than the model's P1dB. With the cards of the whole run it took 31 to 34 minutes of wall time on five cores.
+
+The gain steps were also run once outside CI, on the codes bench with its 16 samples over MOS tt (typical passives), ss, ff, sf and fs, -40 and 85 C, 1.08 and 1.32 V, and rppd and MIM both bcs or both wcs, with scratch configurations of `signoff sim` that are not kept. Every step stays within 1 to 3 dB except at fs, -40 C, 1.08 V with bcs passives, where the largest reaches 3.107 dB on the worst sample. That vertex is in signoff/pending: no tap law holds both ends of the 6-to-7 step there on the samples, because the slow PMOS lifts vcas and with it M2's overdrive.
 
 The datasheet is doc/datasheet.md. Its plots (doc/datasheet/) are drawn by `make datasheet-plots` from the whole run's records, the model sweep and the aux sweep.
 
@@ -109,7 +113,7 @@ Each is a patch that signoff applies to a copy, and each is caught in the run ab
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/ladder_segment_length.patch | a tap segment drawn twice its length | step_max |
-| tests/faults/vga_replica_half.patch | the VGA's replica M1R entered with two of M1's fingers for four | iip3 (model, -18.57 dBm at ss_cold) |
+| tests/faults/vga_replica_half.patch | the VGA's replica M1R entered with two of M1's fingers for four | iip3 (model, -18.51 dBm at ss_cold) |
 | tests/faults/decoder_outputs_swapped.patch | the terms for codes 4 and 5 swapped in the RTL | logic_bench (68 mismatches) |
 | tests/faults/aux_gate_strapped.patch | the aux gate strapped to the main gate in the layout | lvs (lna_core configuration) |
 

@@ -76,6 +76,12 @@ Attempts on the schematic, worst NF always at ss_hot and 2.17 GHz, with ideal LN
 - The first ladder sink (16u/4u in weak inversion) copied the input diode 1.08 to 1.13 times over the corners. Fix: 8u/16u devices (1.003 to 1.020) and the string scaled by 1/1.013.
 - The first vcas follower (2u PMOS, divider at 0.432 vdd) sat 34 mV above the balanced vcas at ff_hot and 25 mV below it at ss_cold, leaving M2 99 mV of margin. Fix: the sensing PMOS in weak inversion (8u/0.5u) and the divider at 0.515 vdd, chosen from a VSG sweep at the five corners. vcas is now within -15 to +6 mV of its balanced value.
 - With the real reference in place of ideal laws, the 6-to-7 step at ss_cold fell to 1.08 dB nominal and 0.94 dB in 5 of 16 mismatch samples, while ff_cold and ff_hot kept it at 2.3 to 2.4 dB. The ladder current's loop part rises for slow MOS, so the ss drops came out about 1.5 % long, and the step there moves about 0.11 dB per 1 %. Fix: ilad takes 21 core and 9 loop fingers (was 20 and 10) and the last segment is 2 mV shorter. Worst of 16 samples: 1.16 dB at ss_cold and 2.84 dB at ff_cold, and the law still holds within 1.8 % of V0 (0.6 + 0.4 T/300 K).
+- The 6-to-7 step fell under 1 dB on the worst samples at ss, -40 C with vdd at 1.2 and 1.32 V (0.987 and 0.924 dB, wcs passives as at ss_cold), where no corner ran. Cause: at code 6 M3 is in weak inversion beside M2 in moderate inversion, so its share of the signal moves about 0.04 dB per mV of the last tap's drop and with M2's overdrive. The drop grew 6 % from 1.08 to 1.32 V with the reference core's current, and it carried the loop current's rise for slow MOS (205 mV below vcas slow against 192 mV fast at -40 C and 1.08 V). A wcs rppd lowers the VGA current and M2's overdrive with it. Attempts, worst of 16 samples on the codes bench (`signoff sim`, lna_core extracted):
+  1. The last segment alone 7 % shorter: 1.009 dB at ss, -40 C, 1.32 V, wcs, and 2.941 dB at ff, -40 C, 1.08 V, bcs. Met by 0.009 dB, not kept.
+  2. The drop held at its 1.08 V value at 1.32 V (the string scaled, as a cascode on the core's M2 would do; an ideal hold of M2's drain keeps the core current within 0.3 % over the supply): 1.295 dB slow, but 3.194 dB at ff_cold. At a fixed drop M3's share grows with vdd, because the VGA current and x rise, and the drop's own rise offsets most of it.
+  3. ilad 24 core and 6 loop fingers, string 5.8 % longer: 1.148 and 2.856 dB on the locked passives, but 0.895 dB at ss, 85 C, 1.32 V, wcs and 0.879 dB at sf there, and 3.109 dB at fs, -40 C, 1.08 V, bcs. 23/7 and 25/5 fell between and beyond.
+  4. ilad 22 core and 8 loop fingers, string 1.6 % longer, last segment 16.445 um: 1.067 dB at ss, -40 C, 1.32 V, wcs, 1.085 dB at ss, 85 C, 1.32 V, wcs and 2.934 dB at ff, -40 C, 1.08 V, bcs. Kept, with the design rows step_min_supply and step_max_supply.
+- Not fixed: at fs, -40 C, 1.08 V with bcs passives the largest step reaches 3.107 dB on the worst sample (2.939 dB with the 21/9 mix). Over MOS, rppd, supply and temperature the 6-to-7 step spreads wider than 1 to 3 dB can take on the samples once the slow end is held; the fs end is high because the PMOS follower puts vcas 69 mV above its ff value, which lifts M1's current and M2's overdrive. It is listed in signoff/pending.
 - The chain two-tone post rejected a record of 39.9986 ns against its 40 ns window. Fix: the bench saves from 19 ns.
 - The code-change envelope needs 16 samples a period and rejected a 70 ps step. Fix: the bench steps at 60 ps.
 
