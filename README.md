@@ -161,4 +161,4 @@ make check
 
 ## CI
 
-`.ci/run` prints its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 982 s on commit 9a75c36, within the 30 minutes allowed: about 11 s of pytest, a few seconds to netlist, draw and check the core, 552 s for the chain's specification rows (the model bench takes about 2.5 minutes a corner, and the mismatch rows run ac and noise with 16 samples at five corners), 406 s for its three faults, and about 15 s for the core's configuration. Both configurations ended SIGNOFF PASS, and every fault was caught (step_max 4.78 dB, iip3 -18.57 dBm, logic_bench 68, lvs). The run's values.csv and model bench printouts were identical to those of the run on 0bf847a behind the results table. Later commits change only the documents, the records and the power bench's two added printouts.
+`.ci/run` prints signoff/pending first and its wall time at its end. In a clean clone with an empty HOME on an 8-core machine it took 754 s on commit 4d73178, within the 30 minutes allowed: about 8 s of pytest, a few seconds to netlist, draw and check the core, 433 s for the chain's specification rows (the model bench takes about 2.5 minutes a corner, and the mismatch rows run ac, noise and codes with 16 samples at five corners and codes at six more supply and temperature points), 302 s for its three faults, and about 10 s for the core's configuration. Both configurations ended SIGNOFF PASS, and every fault was caught (step_max 4.72 dB, iip3 -18.51 dBm, logic_bench 68, lvs). The run's values.csv was identical to that of the run on ff6364d behind the results table. The commit after it only adds the pending printout to `.ci/run` and this paragraph.
